@@ -1,0 +1,180 @@
+"""Figures of the lookup and mismatch benches from the waveforms the deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import program  # noqa: E402
+from waveform import MeasureError, crossing, load, logic_level, peak, signal, value_at, worst  # noqa: E402
+
+STAGES = 15
+SETTLE = 50e-12
+
+
+def request_edges(waves, vdd, before=None):
+    time, req = waves["time"], signal(waves, "req")
+    edges = []
+    after = time[0]
+    while True:
+        edge = crossing(time, req, vdd / 2, "rise", after=after, before=before)
+        if edge is None:
+            return edges
+        edges.append(edge)
+        after = edge + 1e-9
+
+
+def idle_faults(waves, vdd, edges):
+    """stb and every delay-line stage must be idle just before each discharge."""
+    time = waves["time"]
+    faults = 0
+    for edge in edges:
+        at = edge - 10e-12
+        if value_at(time, signal(waves, "xcore.xperiphery.stb"), at) > 0.1 * vdd:
+            faults += 1
+        for stage in range(1, STAGES + 1):
+            if value_at(time, signal(waves, f"xcore.xperiphery.xdelay.tap{stage}"), at) > 0.1 * vdd:
+                faults += 1
+            if value_at(time, signal(waves, f"xcore.xperiphery.xdelay.slow{stage}"), at) < 0.9 * vdd:
+                faults += 1
+    return faults
+
+
+def strobe_after(waves, vdd, start):
+    return crossing(waves["time"], signal(waves, "xcore.xperiphery.stb"), vdd / 2, "rise", after=start,
+                    before=start + program.PERIOD)
+
+
+def measure(waves, vdd, placed, final, word=15, column=True):
+    time = waves["time"]
+    figures = {}
+    notes = []
+    wrong = 0
+
+    # calibration
+    program_start = program.edge_time(program.PROGRAM_START - 1)
+    calibration = request_edges(waves, vdd, before=program_start)
+    figures["cal_searches"] = len(calibration)
+    if len(calibration) < 8:
+        raise MeasureError(f"only {len(calibration)} calibration searches")
+    for edge in calibration:
+        sample = program.FIRST_EDGE + program.PERIOD * round((edge - program.FIRST_EDGE) / program.PERIOD + 1)
+        if logic_level(value_at(time, signal(waves, "rflag"), sample - SETTLE), vdd) is None:
+            wrong += 1
+            notes.append(f"rflag unknown at {sample * 1e9:.1f} ns")
+    ready = logic_level(value_at(time, signal(waves, "ready"), program_start), vdd)
+    failed = logic_level(value_at(time, signal(waves, "cal_fail"), program_start), vdd)
+    if ready != 1 or failed != 0:
+        wrong += 1
+        notes.append("calibration not ready, or failed, when the program starts")
+    code = 0
+    for bit in range(4):
+        level = logic_level(value_at(time, signal(waves, f"code{bit}"), time[-1]), vdd)
+        if level is None:
+            raise MeasureError(f"code{bit} unknown at the end")
+        code |= level << bit
+    figures["code"] = code
+
+    # program searches
+    edges = list(calibration)
+    latencies, margins, crossings, strobes = [], [], [], {}
+    for item in placed:
+        if item["kind"] != "search":
+            continue
+        start = program.edge_time(item["cycle"])
+        request = crossing(time, signal(waves, "req"), vdd / 2, "rise", after=start - 0.2e-9, before=start + 2e-9)
+        if request is None:
+            raise MeasureError(f"no request for {item['label']}")
+        edges.append(request)
+        sample = start + program.PERIOD - SETTLE
+        flag = logic_level(value_at(time, signal(waves, f"match{word}"), sample), vdd)
+        if flag != item["expect"][word]:
+            wrong += 1
+            notes.append(f"{item['label']}: match{word} reads {flag}, expected {item['expect'][word]}")
+        replica = logic_level(value_at(time, signal(waves, "rflag"), sample), vdd)
+        if replica != 0:
+            wrong += 1
+            notes.append(f"{item['label']}: rflag reads {replica}, expected 0")
+        match_line = signal(waves, f"xcore.ml{word}")
+        if item["label"].startswith("miss_bit") and not item["label"].startswith("miss_bit15") \
+                or item["label"] == "miss_energizer":
+            precharge = crossing(time, signal(waves, "xcore.pre_b"), vdd / 2, "fall", after=request,
+                                 before=start + program.PERIOD)
+            if precharge is None:
+                raise MeasureError(f"no precharge in {item['label']}")
+            if peak(time, match_line, precharge, start + program.PERIOD - SETTLE) >= vdd / 2:
+                wrong += 1
+                notes.append(f"{item['label']}: match line rose past half supply")
+        strobe = strobe_after(waves, vdd, request)
+        if strobe is not None:
+            strobes[item["label"]] = strobe - request
+        if item["expect"][word] == 1:
+            valid = crossing(time, signal(waves, f"match{word}"), vdd / 2, "rise", after=request,
+                             before=start + program.PERIOD)
+            latencies.append(None if valid is None else valid - request)
+        if item["label"].startswith("miss_bit15"):
+            fall = crossing(time, match_line, vdd / 2, "fall", after=request, before=start + program.PERIOD)
+            if fall is None or strobe is None:
+                notes.append(f"{item['label']}: no crossing or no strobe")
+                continue
+            crossings.append(fall - request)
+            margins.append(strobe - fall)
+
+    # idle delay line before every discharge
+    faults = idle_faults(waves, vdd, edges)
+    figures["idle_faults"] = faults
+    wrong += faults
+    figures["wrong_flags"] = wrong
+
+    # stored cells at the end
+    end = time[-1]
+    flipped = 0
+    cells = [(f"xcore.xword{word}.xbit{bit}.d", (final[word] >> bit) & 1) for bit in range(program.BITS)]
+    if column:
+        cells += [(f"xcore.xcolumn{row}.d", (final.get(row, 0) >> 15) & 1) for row in range(15)]
+    for node, expected in cells:
+        if logic_level(value_at(time, signal(waves, node), end), vdd) != expected:
+            flipped += 1
+            notes.append(f"{node} does not hold {expected}")
+    figures["flipped_cells"] = flipped
+
+    # timing
+    if latencies and None not in latencies:
+        figures["latency_ns"] = worst(latencies, "max") * 1e9
+    else:
+        notes.append("a hit gave no flag edge, so latency is not measured")
+    if margins and len(margins) == sum(1 for i in placed if i.get("label", "").startswith("miss_bit15")):
+        figures["margin_ps"] = worst(margins, "min") * 1e12
+        slowest = worst(crossings, "max")
+        if len(calibration) >= 2:
+            mid = strobe_after(waves, vdd, calibration[1])
+            if mid is not None:
+                figures["margin_mid_ps"] = (mid - calibration[1] - slowest) * 1e12
+        figures["crossing_ps"] = slowest * 1e12
+    else:
+        notes.append("a single miss gave no crossing or strobe, so the margin is not measured")
+    if "miss_bit15_after_stop" in strobes and "miss_bit15_other_after_hit" in strobes:
+        figures["stop_delta_ps"] = (strobes["miss_bit15_after_stop"] - strobes["miss_bit15_other_after_hit"]) * 1e12
+    return figures, notes
+
+
+def main(name="lookup"):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    placed, _, final = program.PROGRAMS[name]()
+    try:
+        waves = load(folder / f"{name}.dat")
+        figures, notes = measure(waves, vdd, placed, final, column=(name == "lookup"))
+    except MeasureError as error:
+        print(f"{name} post: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note: {note}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "lookup"))

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added the last four cases. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two searches back to back. If the bias and ``nsl_en`` drop together at the strobe, the starved stages cannot pass the falling edge and ``stb`` stays high, so the next search sets every energized flag during precharge and calibration ends in ``cal_fail``. In standby the stranded stage floats.
+     - serious
+     - ``stb`` is a fixed-width pulse from ``strobe_driver``. Each delay stage is starved only on its active edge and returns to idle through unstarved devices whenever ``nsl_en`` is low, so the bias may drop at any time after the strobe.
+     - Lookup bench: ``stb`` and all 30 stage nodes are checked idle just before every request (``idle_faults``, counted in ``wrong_flags``). Calibration pairs run back to back. Standby is measured after searches.
+   * - 2
+     - Margin at ff, 1.98 V, 85 C. With an 80 ps step, latch resolution and a lighter replica match line, two steps leave less than 150 ps, and a register that ends on the last too-early code gives only one to two steps. A poly-resistor bias compounds its own corner with the devices'.
+     - serious
+     - Step of 100 ps at ff to 230 ps at ss. The bias current is set by an NMOS with its gate at vdd, with no resistor. The replica carries a designed lag, ``code`` is R + 3, and the search device sits next to the match line so the load does not depend on the data.
+     - ``strobe_margin`` at every corner (pending at corners other than tt, and on the extracted word row). The logic bench that tries every replica boundary is pending.
+   * - 3
+     - A write at fs or sf. If the word line and the bit lines are released by the same ``we`` edge, the bit lines settle before the far word line and pull a just-written 1 down. A ``wsel`` change at the ``we`` edge glitches the old word line.
+     - serious
+     - Bit lines idle high and hold their data until ``we_hold``, a copy of ``we`` delayed about 0.6 ns past the word-line fall. ``we`` rises half a clock after ``key`` and ``wsel`` change.
+     - Lookup bench writes word 15 and the bit-15 column back to back, with ``key`` and ``wsel`` moved at the earliest allowed edge, at every corner (``cells_kept``).
+   * - 4
+     - ``flipped_cells`` on the extracted far word. Generated names hide the storage nodes, and a flip during a later miss only turns a single miss into a double one.
+     - serious
+     - All 31 transistor cells are compared with the written pattern at the end, and the sequence ends with a second exact hit. Storage nodes will be labelled in the layout.
+     - ``cells_kept`` on the schematic. The extracted word row is pending.
+   * - 5
+     - CI time. Lookup at five corners, ten mismatch samples, the model and planted faults on the lookup bench come to about 385 CPU-minutes.
+     - serious
+     - Each line's other cells are one load device in the lookup bench, mismatch samples preset word 15 with ``.ic``, faults aim at short benches, and the full-array bench sets ``minutes``.
+     - CI wall time recorded with each landing.
+   * - 6
+     - Power-up. A control block with no reset starts ``nsl_en``, the bias and the flags from the operating point, so the first probe can start with ``nsl_en`` high.
+     - minor
+     - ``rst`` forces the idle state (discharge on, ``pre_b`` high, ``nsl_en`` low, bias off). The mid-scale margin is taken from the second search of the first pair.
+     - Lookup bench: a bit-15 single miss after a 1 us clock stop (``stop_delta_ps`` against a back-to-back search).
+   * - 7
+     - The d_cosim boundary. Bridges default to 1 ns, an in-between ``rflag`` arrives as unknown and took the miss branch, and a bridge output is an ideal source on the core.
+     - minor
+     - Bridges and d_cosim itself have explicit 1 ps delays and levels from ``{vdd}``. A kit ``sky130_fd_sc_hd__buf_2`` follows each logic output. An unknown ``rflag`` counts as too early. Clock and control inputs use one threshold, since a window turns each clock edge into two.
+     - Lookup bench counts an unknown ``rflag`` at any calibration sampling edge as a wrong flag. The logic reset test is pending.
+   * - 8
+     - Calibration length. Three repeats a probe allowed 32 searches.
+     - minor
+     - One repeat a probe, and a second disagreement counts as too early, so calibration takes 8 to 16 searches.
+     - Lookup bench prints ``cal_searches``. The logic bench with a disagreeing replica is pending.
+   * - 9
+     - Standby at ff and 85 C. Minimum-length cell pull-ups draw about 3.4 uA against the 2 uA stretch row.
+     - minor
+     - Cell pull-ups are 0.3 um long. Otherwise the stretch row is printed unmet with its figure.
+     - ``standby_fast_hot`` (stretch).
+   * - 10
+     - The latency table took 2 to 3 steps of 220 ps as 0.35 to 0.55 ns.
+     - minor
+     - Budget corrected to 0.45 to 0.7 ns with lag and latch resolution, 3.3 to 3.5 ns in all at ss.
+     - ``latency`` at every corner.
+   * - 11
+     - A write needs the old key after the clock edge at which the next operation needs the new one. With ``we`` ending at the next rising edge, the next key reaches the bit lines while the word line is still open.
+     - serious
+     - A write takes two clocks. ``key`` and ``wsel`` are held through the second, ``we`` falls at the falling edge of the second clock, and nothing is launched in it (``ready`` is low).
+     - Lookup bench runs sixteen writes at full rate and a search straight after a write (``cells_kept``, ``wrong_flags``).
+   * - 12
+     - The code is set once at reset. A die calibrated at 1.98 V and then run at 1.62 V keeps its strobe while the crossing moves later, and no bench searches at a supply or temperature other than the one it calibrated at.
+     - serious
+     - The delay bias is referenced to an NMOS with its gate at vdd, so the step follows the NMOS match-line discharge over supply and temperature.
+     - Pending: searches at each supply and temperature extreme with the code calibrated at the opposite one (``drift_recheck``).
+   * - 13
+     - A single miss just after an exact hit is slower than the replica, because the nodes between the search and data devices keep their charge from the hit, while the replica's start empty.
+     - serious
+     - The lookup and mismatch benches run an exact hit straight before each bit-15 single miss, and the margin is taken there.
+     - ``strobe_margin``, ``mismatch``.
+   * - 14
+     - No search needs the energizer to rise before a hit. An ``en`` that is late at ss gives a partly precharged match line that reads a true hit as a miss.
+     - serious
+     - The lookup bench runs an exact hit straight after the search that misses in all three energizer bits, with ``key`` changing at the clock edge that launches the search.
+     - ``search_typical`` and ``match_flags`` at every corner.

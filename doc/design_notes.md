@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a failure met while the macro was brought up, with its cause and the fix that was kept.
+
+## Control delays ten times too long
+
+The first `ctrl` used inverters of 0.8 um length for the discharge pulse and the precharge window. At tt each stage took about 330 ps, so the precharge window alone lasted 2.3 ns. The self-loading of a long-channel inverter grows with the square of its length. The stages now use 0.45 um, which gives about 110 ps a stage at tt.
+
+## nsl_en latch not set
+
+The set pulse of the `nsl_en` latch came from three minimum inverters and lasted about 80 ps, shorter than the latch takes to flip, so `nsl_en` never rose and every single miss read as a hit. The pulse stages now have 0.45 um channels and last about 300 ps.
+
+## Hit match line drooped by 0.5 V
+
+On an exact hit the rising NOR search lines connect the match line to the empty nodes between the search and data devices of twelve cells. The charge sharing pulled the match line from 1.8 V to 1.3 V, and the coupling of the falling search lines took it to 1.1 V. A half-latch keeper (a 0.42/1.0 um PMOS driven by an inverter on the match line) now restores a hit to the rail. It slows a single miss by less than the 7 to 1 ratio of the pull-down to the keeper at ss, and the replica row carries the same keeper.
+
+## Precharge too slow
+
+With 1.0 um series PMOS in the energizer and a 0.84 um precharge PMOS, a match line took 1.0 ns to reach 0.9 vdd at tt. The energizer PMOS are now 1.68 um and the precharge PMOS 1.26 um, which reach 0.9 vdd in about 0.55 ns at tt.
+
+## Energizer miss lifted the match line to 0.53 V
+
+After an exact hit, the nodes between the search and data devices hold about vdd - Vt. When the next search missed only in an energizer bit, the rising NOR search lines shared that charge onto the empty match line and lifted it to 0.53 V at tt, a third of a volt below the latch threshold. Each row now has a clamp NMOS on its match line, driven by the inverse of `en`, so a row whose energizer bits miss holds its match line at ground through the whole search and in standby.
+
+## Periphery left unpowered by a long port list
+
+With the supplies last in the 156 ports of `cam_periphery`, ngspice renamed the node `vdd` of the instance line to `{vdd}`, the name of the supply parameter, so the whole periphery floated while the array was powered. A small deck with 150 ports showed the same substitution. The supplies now come first in the port list of every block with a long one.
+
+## Operating point failed with the logic in the loop
+
+With `cam_ctrl` in d_cosim the operating point failed (gmin and source stepping), and ngspice went on from a state in which the control nodes sat at 0.27 V. The benches now start the transient with `uic` from the `.ic` values, while the logic holds `rst` high for the first two clocks so that every block is forced to its idle state.
+
+## Back-to-back requests gave a PWL with repeated times
+
+A request released and the next one asserted at the same instant gave two points with the same time, which ngspice reports as non-increasing. The stimulus generator now keeps only the later level at any instant.
+
+## Transient step pinned at 20 ps
+
+With `tran 20p` the step never grew past 20 ps, even through the 1 us clock stop, and the lookup bench took 9.5 minutes at tt. A 100 ps maximum step lets the idle stretches run quickly while the error control still resolves every edge.
