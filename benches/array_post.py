@@ -1,13 +1,12 @@
 """Figures of the full-array and standby benches from the waveforms the deck wrote."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import program  # noqa: E402
-from waveform import MeasureError, integral, load, logic_level, signal, value_at  # noqa: E402
+from waveform import MeasureError, integral, logic_level, run_post, signal, value_at  # noqa: E402
 
 SETTLE = 50e-12
 
@@ -58,32 +57,22 @@ def standby_current(waves, placed):
     return -integral(waves["time"], signal(waves, "vcore#branch"), begin, end) / (end - begin)
 
 
-def main(name):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def measure(name, waves, vdd):
     placed, _, _ = program.PROGRAMS[name]()
     notes = []
-    try:
-        waves = load(folder / f"{name}.dat")
-        figures = {"wrong_flags": flag_errors(waves, vdd, placed, notes)}
-        if name == "array":
-            energies = [search_energy(waves, vdd, item) for item in placed
-                        if item["kind"] == "search" and item["label"].startswith("random")]
-            if not energies:
-                raise MeasureError("no random search")
-            figures["energy_pj"] = sum(energies) / len(energies) * 1e12
-            figures["energy_max_pj"] = max(energies) * 1e12
-        else:
-            figures["current_ua"] = standby_current(waves, placed) * 1e6
-    except MeasureError as error:
-        print(f"{name} post: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"note: {note}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    return 0
+    figures = {"wrong_flags": flag_errors(waves, vdd, placed, notes)}
+    if name == "array":
+        energies = [search_energy(waves, vdd, item) for item in placed
+                    if item["kind"] == "search" and item["label"].startswith("random")]
+        if not energies:
+            raise MeasureError("no random search")
+        figures["energy_pj"] = sum(energies) / len(energies) * 1e12
+        figures["energy_max_pj"] = max(energies) * 1e12
+    else:
+        figures["current_ua"] = standby_current(waves, placed) * 1e6
+    return figures, notes
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    bench = sys.argv[1]
+    sys.exit(run_post(bench, lambda waves, vdd: measure(bench, waves, vdd)))

@@ -88,9 +88,9 @@ tran 10p 26n
 meas tran start1 when v(start)=vhalf rise=1
 meas tran start2 when v(start)=vhalf rise=2
 meas tran start3 when v(start)=vhalf rise=3
-meas tran bias_en1 when v(bias_en)=vhalf rise=1
 let delay = vector(16)
 let repeat = 0
+let rerun = 0
 let width = 1
 let gap = 1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -102,6 +102,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran done$c when v(done$c)=vhalf rise=1
   let delay[$c] = first$c - start1
   let repeat = max(repeat, max(abs(second$c - start2 - delay[$c]), abs(third$c - start3 - delay[$c])))
+  let rerun = max(rerun, abs(third$c - start3 - second$c + start2))
   let width = min(width, end$c - first$c)
   let gap = min(gap, done$c - low$c)
 end
@@ -116,6 +117,7 @@ let step_max_ps = vecmax(steps)*1e12
 let stb_width_ps = width*1e12
 let done_gap_ps = gap*1e12
 let repeat_ps = repeat*1e12
+let rerun_ps = rerun*1e12
 
 * bias settled at the first start
 meas tran bias_start find v(xpath0.bias) at=start1
@@ -129,6 +131,7 @@ echo "stb_width_ps = $&stb_width_ps"
 echo "step_min_ps = $&step_min_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "repeat_ps = $&repeat_ps"
+echo "rerun_ps = $&rerun_ps"
 echo "done_gap_ps = $&done_gap_ps"
 echo "bias_error_pct = $&bias_error_pct"
 
@@ -137,31 +140,35 @@ linearize
 let tolerance = 0.1*vsup
 let idle_ok = 1
 foreach t 190 990 1790 2590
+  foreach n slow1 foot1 tap1 slow2 foot2 tap2 slow3 foot3 tap3 slow4 foot4 tap4 slow5 foot5 tap5 slow6 foot6 tap6 slow7 foot7 tap7 slow8 foot8 tap8 slow9 foot9 tap9 slow10 foot10 tap10 slow11 foot11 tap11 slow12 foot12 tap12 slow13 foot13 tap13 slow14 foot14 tap14 slow15 foot15 tap15 wide0 wide1
+    let level = v(xpath15.xline.$n)[$t]
+    if level > tolerance & level < vsup - tolerance
+      let idle_ok = 0
+      echo "not idle: node $n at index $t"
+    end
+  end
+  foreach n delay1 delay2 delay3 delay4 delay5 delay6 delay7 pulse_n late_n done_n_n done_n
+    let level = v(xpath15.xstrobe.$n)[$t]
+    if level > tolerance & level < vsup - tolerance
+      let idle_ok = 0
+      echo "not idle: node $n at index $t"
+    end
+  end
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach n slow1 foot1 tap1 slow2 foot2 tap2 slow3 foot3 tap3 slow4 foot4 tap4 slow5 foot5 tap5 slow6 foot6 tap6 slow7 foot7 tap7 slow8 foot8 tap8 slow9 foot9 tap9 slow10 foot10 tap10 slow11 foot11 tap11 slow12 foot12 tap12 slow13 foot13 tap13 slow14 foot14 tap14 slow15 foot15 tap15 wide0 wide1
-      let level = v(xpath{$c}.xline.$n)[$t]
-      if level > tolerance & level < vsup - tolerance
-        let idle_ok = 0
-        echo "not idle: path $c node $n at index $t"
-      end
-    end
-    foreach n delay1 delay2 delay3 delay4 delay5 delay6 delay7 pulse_n late_n done_n_n done_n
-      let level = v(xpath{$c}.xstrobe.$n)[$t]
-      if level > tolerance & level < vsup - tolerance
-        let idle_ok = 0
-        echo "not idle: path $c node $n at index $t"
-      end
-    end
-    if v(xpath{$c}.out)[$t] > tolerance | v(stb$c)[$t] > tolerance | v(done$c)[$t] > tolerance
+    let out_level = v(xpath{$c}.out)[$t]
+    let stb_level = v(stb$c)[$t]
+    let done_level = v(done$c)[$t]
+    if out_level > tolerance | stb_level > tolerance | done_level > tolerance
       let idle_ok = 0
       echo "not idle: path $c out, stb or done at index $t"
     end
   end
 end
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if v(xpath{$c}.bias)[2590] > tolerance | v(xpath{$c}.xbias.mirror)[2590] < vsup - tolerance | v(xpath{$c}.xbias.kick)[2590] > tolerance
+foreach n bias mirror kick enable disable
+  let level = v(xpath15.xbias.$n)[2590]
+  if level > tolerance & level < vsup - tolerance
     let idle_ok = 0
-    echo "not idle: path $c bias"
+    echo "not idle: bias node $n"
   end
 end
 

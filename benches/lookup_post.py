@@ -1,13 +1,12 @@
 """Figures of the lookup and mismatch benches from the waveforms the deck wrote."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import program  # noqa: E402
-from waveform import MeasureError, crossing, load, logic_level, peak, signal, value_at, worst  # noqa: E402
+from waveform import MeasureError, crossing, logic_level, peak, run_post, signal, value_at, worst  # noqa: E402
 
 STAGES = 15
 SETTLE = 50e-12
@@ -39,6 +38,15 @@ def idle_faults(waves, vdd, edges):
             if value_at(time, signal(waves, f"xcore.xperiphery.xdelay.slow{stage}"), at) < 0.9 * vdd:
                 faults += 1
     return faults
+
+
+def strobe_margin(time, match_line, strobe, vdd, request, end):
+    """Crossing of a missing match line through half supply, from the request, and the strobe's lead over it."""
+    fall = crossing(time, match_line, vdd / 2, "fall", after=request, before=end)
+    rise = crossing(time, strobe, vdd / 2, "rise", after=request, before=end)
+    if fall is None or rise is None:
+        return None
+    return fall - request, rise - fall
 
 
 def strobe_after(waves, vdd, start):
@@ -114,12 +122,13 @@ def measure(waves, vdd, placed, final, word=15, column=True):
                              before=start + program.PERIOD)
             latencies.append(None if valid is None else valid - request)
         if item["label"].startswith("miss_bit15"):
-            fall = crossing(time, match_line, vdd / 2, "fall", after=request, before=start + program.PERIOD)
-            if fall is None or strobe is None:
+            measured = strobe_margin(time, match_line, signal(waves, "xcore.xperiphery.stb"), vdd, request,
+                                     start + program.PERIOD)
+            if measured is None:
                 notes.append(f"{item['label']}: no crossing or no strobe")
                 continue
-            crossings.append(fall - request)
-            margins.append(strobe - fall)
+            crossings.append(measured[0])
+            margins.append(measured[1])
 
     # idle delay line before every discharge
     faults = idle_faults(waves, vdd, edges)
@@ -159,22 +168,7 @@ def measure(waves, vdd, placed, final, word=15, column=True):
     return figures, notes
 
 
-def main(name="lookup"):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    placed, _, final = program.PROGRAMS[name]()
-    try:
-        waves = load(folder / f"{name}.dat")
-        figures, notes = measure(waves, vdd, placed, final, column=(name == "lookup"))
-    except MeasureError as error:
-        print(f"{name} post: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"note: {note}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "lookup"))
+    bench = sys.argv[1] if len(sys.argv) > 1 else "lookup"
+    placed, _, final = program.PROGRAMS[bench]()
+    sys.exit(run_post(bench, lambda waves, vdd: measure(waves, vdd, placed, final, column=(bench == "lookup"))))

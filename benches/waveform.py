@@ -1,6 +1,9 @@
 """Waveform reading and timing measures for the bench post scripts."""
 
+import io
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +22,11 @@ def load(path):
         header = handle.readline().split()
         if len(header) < 2 or header[0] != "time":
             raise MeasureError(f"{path}: header has no time column")
+        rows = handle.read()
+        if not rows.strip():
+            raise MeasureError(f"{path}: no samples")
         try:
-            data = np.loadtxt(handle, ndmin=2)
+            data = np.loadtxt(io.StringIO(rows), ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: unreadable row ({error})") from error
     if data.shape[0] < 2 or data.shape[1] != len(header):
@@ -94,3 +100,24 @@ def integral(time, values, after, before):
     points = np.concatenate(([after], time[inside], [before]))
     samples = np.interp(points, time, values)
     return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2))
+
+
+def report(figures, notes):
+    """Print the notes, then each figure as 'name = number' for the sign-off."""
+    for note in notes:
+        print(f"note: {note}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def run_post(name, measure):
+    """Load the bench's waveforms from its run folder, measure them and report, as a post script's exit code."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures, notes = measure(load(folder / f"{name}.dat"), vdd)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{name} post: {error}", file=sys.stderr)
+        return 1
+    report(figures, notes)
+    return 0

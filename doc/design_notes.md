@@ -37,3 +37,11 @@ A request released and the next one asserted at the same instant gave two points
 ## Transient step pinned at 20 ps
 
 With `tran 20p` the step never grew past 20 ps, even through the 1 us clock stop, and the lookup bench took 9.5 minutes at tt. A 100 ps maximum step lets the idle stretches run quickly while the error control still resolves every edge.
+
+## d_cosim delayed every logic output by 1 ns
+
+Besides its bridges, the d_cosim instance has a `delay` of its own that defaults to 1 ns. It is set to 1 ps, as are the bridge delays, so that `req` follows the clock edge as the gate-level logic would.
+
+## A windowed bridge doubled the clock edges
+
+An `adc_bridge` with `in_low` below `in_high` turns each clock edge into 0 to x to 1, which Verilog takes as two rising edges, so the reset synchroniser released after one clock and calibration stepped twice an edge. The clock and the control inputs now use one threshold at half supply. Only `rflag` keeps the window (0.4 to 0.6 vdd), so that a flag caught between levels reaches the logic as unknown and counts as too early.
