@@ -99,12 +99,12 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran third$c when v(stb$c)=vhalf rise=3
   meas tran end$c when v(stb$c)=vhalf fall=1
   meas tran low$c when v(stb$c)='0.1*vsup' fall=1
-  meas tran done$c when v(done$c)=vhalf rise=1
+  meas tran ready$c when v(done$c)=vhalf rise=1
   let delay[$c] = first$c - start1
   let repeat = max(repeat, max(abs(second$c - start2 - delay[$c]), abs(third$c - start3 - delay[$c])))
   let rerun = max(rerun, abs(third$c - start3 - second$c + start2))
   let width = min(width, end$c - first$c)
-  let gap = min(gap, done$c - low$c)
+  let gap = min(gap, ready$c - low$c)
 end
 
 * steps
@@ -135,11 +135,11 @@ echo "rerun_ps = $&rerun_ps"
 echo "done_gap_ps = $&done_gap_ps"
 echo "bias_error_pct = $&bias_error_pct"
 
-* every node at a rail before each start and at the end
+* every node at a rail before each start and after the last search
 linearize
 let tolerance = 0.1*vsup
 let idle_ok = 1
-foreach t 190 990 1790 2590
+foreach t 190 990 1790 2500
   foreach n slow1 foot1 tap1 slow2 foot2 tap2 slow3 foot3 tap3 slow4 foot4 tap4 slow5 foot5 tap5 slow6 foot6 tap6 slow7 foot7 tap7 slow8 foot8 tap8 slow9 foot9 tap9 slow10 foot10 tap10 slow11 foot11 tap11 slow12 foot12 tap12 slow13 foot13 tap13 slow14 foot14 tap14 slow15 foot15 tap15 wide0 wide1
     let level = v(xpath15.xline.$n)[$t]
     if level > tolerance & level < vsup - tolerance
@@ -164,11 +164,18 @@ foreach t 190 990 1790 2590
     end
   end
 end
-foreach n bias mirror kick enable disable
-  let level = v(xpath15.xbias.$n)[2590]
+foreach n mirror kick enable disable
+  let level = v(xpath15.xbias.$n)[2500]
   if level > tolerance & level < vsup - tolerance
     let idle_ok = 0
     echo "not idle: bias node $n"
+  end
+end
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = v(xpath{$c}.bias)[2500]
+  if level > tolerance
+    let idle_ok = 0
+    echo "not idle: path $c bias"
   end
 end
 

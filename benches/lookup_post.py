@@ -40,9 +40,12 @@ def idle_faults(waves, vdd, edges):
     return faults
 
 
-def strobe_margin(time, match_line, strobe, vdd, request, end):
-    """Crossing of a missing match line through half supply, from the request, and the strobe's lead over it."""
-    fall = crossing(time, match_line, vdd / 2, "fall", after=request, before=end)
+def strobe_margin(time, match_line, strobe, vdd, request, end, evaluate=None):
+    """Crossing of a missing match line through half supply, from the request, and the strobe's lead over it.
+
+    The crossing is searched from `evaluate` on (the end of precharge), so that the discharge of a
+    line left high by an earlier hit is not taken for it."""
+    fall = crossing(time, match_line, vdd / 2, "fall", after=request if evaluate is None else evaluate, before=end)
     rise = crossing(time, strobe, vdd / 2, "rise", after=request, before=end)
     if fall is None or rise is None:
         return None
@@ -122,8 +125,12 @@ def measure(waves, vdd, placed, final, word=15, column=True):
                              before=start + program.PERIOD)
             latencies.append(None if valid is None else valid - request)
         if item["label"].startswith("miss_bit15"):
+            evaluate = crossing(time, signal(waves, "xcore.pre_b"), vdd / 2, "rise", after=request,
+                                before=start + program.PERIOD)
+            if evaluate is None:
+                raise MeasureError(f"no end of precharge in {item['label']}")
             measured = strobe_margin(time, match_line, signal(waves, "xcore.xperiphery.stb"), vdd, request,
-                                     start + program.PERIOD)
+                                     start + program.PERIOD, evaluate)
             if measured is None:
                 notes.append(f"{item['label']}: no crossing or no strobe")
                 continue

@@ -1,114 +1,128 @@
 .subckt delay_line start code0 code1 code2 code3 bias out vdd vss
 
 * stages
-xp1a slow1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp1b foot1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp1a slow1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp1b foot1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn1a foot1 start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn1b slow1 bias foot1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xp1c tap1 slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn1c tap1 slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp2a slow2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp2b foot2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp2a slow2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp2b foot2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn2a foot2 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn2b slow2 bias foot2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr2 slow2 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp2c tap2 slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn2c tap2 slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp3a slow3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp3b foot3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp3a slow3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp3b foot3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn3a foot3 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn3b slow3 bias foot3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr3 slow3 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp3c tap3 slow3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn3c tap3 slow3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp4a slow4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp4b foot4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp4a slow4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp4b foot4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn4a foot4 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn4b slow4 bias foot4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr4 slow4 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp4c tap4 slow4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn4c tap4 slow4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp5a slow5 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp5b foot5 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp5a slow5 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp5b foot5 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn5a foot5 tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn5b slow5 bias foot5 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr5 slow5 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp5c tap5 slow5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn5c tap5 slow5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp6a slow6 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp6b foot6 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp6a slow6 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp6b foot6 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn6a foot6 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn6b slow6 bias foot6 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr6 slow6 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp6c tap6 slow6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn6c tap6 slow6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp7a slow7 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp7b foot7 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp7a slow7 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp7b foot7 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn7a foot7 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn7b slow7 bias foot7 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr7 slow7 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp7c tap7 slow7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn7c tap7 slow7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp8a slow8 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp8b foot8 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp8a slow8 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp8b foot8 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn8a foot8 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn8b slow8 bias foot8 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr8 slow8 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp8c tap8 slow8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn8c tap8 slow8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp9a slow9 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp9b foot9 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp9a slow9 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp9b foot9 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn9a foot9 tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn9b slow9 bias foot9 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr9 slow9 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp9c tap9 slow9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn9c tap9 slow9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp10a slow10 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp10b foot10 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp10a slow10 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp10b foot10 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn10a foot10 tap9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn10b slow10 bias foot10 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr10 slow10 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp10c tap10 slow10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn10c tap10 slow10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp11a slow11 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp11b foot11 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp11a slow11 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp11b foot11 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn11a foot11 tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn11b slow11 bias foot11 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr11 slow11 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp11c tap11 slow11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn11c tap11 slow11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp12a slow12 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp12b foot12 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp12a slow12 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp12b foot12 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn12a foot12 tap11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn12b slow12 bias foot12 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr12 slow12 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp12c tap12 slow12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn12c tap12 slow12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp13a slow13 tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp13b foot13 tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp13a slow13 tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp13b foot13 tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn13a foot13 tap12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn13b slow13 bias foot13 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr13 slow13 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp13c tap13 slow13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn13c tap13 slow13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp14a slow14 tap13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp14b foot14 tap13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp14a slow14 tap13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp14b foot14 tap13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn14a foot14 tap13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn14b slow14 bias foot14 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr14 slow14 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp14c tap14 slow14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn14c tap14 slow14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
-xp15a slow15 tap14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak unstarved reset, fights the starved edge less
-xp15b foot15 tap14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
+xp15a slow15 tap14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
+xp15b foot15 tap14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
 xn15a foot15 tap14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
 xn15b slow15 bias foot15 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
+xr15 slow15 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp15c tap15 slow15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn15c tap15 slow15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
 * last tap load
-xp16a vdd tap15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same load as a stage input
-xp16b vdd tap15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same load as a stage input
+xp16a vdd tap15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same load as a stage input
+xp16b vdd tap15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same load as a stage input
 xn16a vss tap15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same load as a stage input
 
 * code decoder
@@ -221,48 +235,50 @@ xn76 select15 high3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xn77 select15 low3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 
 * precharged select nodes
-xp78 wide0 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge while start is low
+xp78 wide0 start vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; precharge while start is low
 xp79 wide0 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
 xn80 wide0 select0 branch0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn81 branch0 start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn81 branch0 start sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
 xn82 wide0 select1 branch1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn83 branch1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn83 branch1 tap1 sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
 xn84 wide0 select2 branch2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn85 branch2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn85 branch2 tap2 sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
 xn86 wide0 select3 branch3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn87 branch3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn87 branch3 tap3 sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
 xn88 wide0 select4 branch4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn89 branch4 tap4 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn89 branch4 tap4 sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
 xn90 wide0 select5 branch5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn91 branch5 tap5 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn91 branch5 tap5 sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
 xn92 wide0 select6 branch6 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn93 branch6 tap6 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn93 branch6 tap6 sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
 xn94 wide0 select7 branch7 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn95 branch7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn95 branch7 tap7 sink0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn96 sink0 start vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 ; footer, releases the node as soon as start falls
 
-xp96 wide1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge while start is low
-xp97 wide1 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
-xn98 wide1 select8 branch8 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn99 branch8 tap8 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
-xn100 wide1 select9 branch9 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn101 branch9 tap9 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
-xn102 wide1 select10 branch10 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn103 branch10 tap10 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
-xn104 wide1 select11 branch11 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn105 branch11 tap11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
-xn106 wide1 select12 branch12 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn107 branch12 tap12 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
-xn108 wide1 select13 branch13 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn109 branch13 tap13 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
-xn110 wide1 select14 branch14 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn111 branch14 tap14 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
-xn112 wide1 select15 branch15 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
-xn113 branch15 tap15 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xp97 wide1 start vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; precharge while start is low
+xp98 wide1 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+xn99 wide1 select8 branch8 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn100 branch8 tap8 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn101 wide1 select9 branch9 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn102 branch9 tap9 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn103 wide1 select10 branch10 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn104 branch10 tap10 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn105 wide1 select11 branch11 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn106 branch11 tap11 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn107 wide1 select12 branch12 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn108 branch12 tap12 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn109 wide1 select13 branch13 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn110 branch13 tap13 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn111 wide1 select14 branch14 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn112 branch14 tap14 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn113 wide1 select15 branch15 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; select on top, so unselected branches share no charge
+xn114 branch15 tap15 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; tap input, same load on every tap
+xn115 sink1 start vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 ; footer, releases the node as soon as start falls
 
 * output
-xp114 out wide0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver
-xn114 out_stack0 wide0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset only
-xp115 out wide1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver
-xn115 out wide1 out_stack0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset only
+xp116 out wide0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver
+xn116 out_stack0 wide0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset only
+xp117 out wide1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver
+xn117 out wide1 out_stack0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset only
 
 .ends

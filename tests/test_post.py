@@ -67,3 +67,13 @@ def test_program_expects_a_hit_only_on_equal_words():
     assert hit["expect"][3] == 1 and sum(hit["expect"].values()) == 1
     assert sum(miss["expect"].values()) == 0
     assert placed[1]["cycle"] == placed[0]["cycle"] + 2
+
+
+def test_discharge_of_an_earlier_hit_is_not_the_crossing():
+    time = np.linspace(0, 8e-9, 8001)
+    # a line left high by a hit falls in the discharge at 1.5 ns, is precharged, and misses at 3.0 ns
+    match_line = edge(time, 1.5e-9, rise=False) + edge(time, 2.2e-9) - edge(time, 3.0e-9)
+    strobe = edge(time, 3.3e-9)
+    crossing, margin = strobe_margin(time, match_line, strobe, VDD, 1.0e-9, 8e-9, evaluate=2.5e-9)
+    assert crossing == pytest.approx(2.0e-9, abs=2e-12)
+    assert margin == pytest.approx(300e-12, abs=2e-12)
