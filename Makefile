@@ -5,7 +5,7 @@ CONFIG := signoff/towline_cam.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby,benches/$(bench)_stimulus.sp)
 
-.PHONY: all logic stimulus lookup array standby mismatch deps test signoff clean
+.PHONY: all logic stimulus lookup array standby mismatch blocks deps test clean
 
 all: logic stimulus
 
@@ -23,6 +23,9 @@ $(STIMULUS): benches/program.py
 
 lookup array standby mismatch: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+blocks: all
+	$(SIGNOFF) sim benches/blocks.toml delay_line --corner tt
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
