@@ -1,6 +1,8 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# more parallel ngspice runs than this only slow each one down here
+SIGNOFF_JOBS ?= 4
 CONFIG := signoff/towline_cam.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby,benches/$(bench)_stimulus.sp)
@@ -32,7 +34,7 @@ deps:
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config; done
 
 clean:
 	rm -rf build
