@@ -1,8 +1,7 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# more parallel ngspice runs than this only slow each one down here
-SIGNOFF_JOBS ?= 4
+SIGNOFF_JOBS ?= $(shell nproc)
 CONFIG := signoff/towline_cam.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby,benches/$(bench)_stimulus.sp)

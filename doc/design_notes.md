@@ -45,3 +45,15 @@ Besides its bridges, the d_cosim instance has a `delay` of its own that defaults
 ## A windowed bridge doubled the clock edges
 
 An `adc_bridge` with `in_low` below `in_high` turns each clock edge into 0 to x to 1, which Verilog takes as two rising edges, so the reset synchroniser released after one clock and calibration stepped twice an edge. The clock and the control inputs now use one threshold at half supply. Only `rflag` keeps the window (0.4 to 0.6 vdd), so that a flag caught between levels reaches the logic as unknown and counts as too early.
+
+## Delay line not idle before the next request at ss
+
+At ss the strobe of the first calibration searches came about 2.3 ns after `nsl_en` rose, and the reset then rippled stage by stage through the unstarved devices at nearly the speed of the active edge. Stages 13 to 15 were still set when the next request arrived, 12 faults in the idle check. Every stage from the second on now has its own PMOS gated by `start`, so the whole line clears at once when `nsl_en` falls.
+
+## Single-miss crossing taken from the discharge
+
+The margin measure first looked for the match line crossing half supply from the request on. After an exact hit the line is still high at the request, so the crossing found was the discharge at the start of the search, and the searches that follow a hit dropped out of the worst case. The crossing is now searched from the end of precharge. The corrected figures at ff, sf and fs were 218, 537 and 344 ps against 277, 591 and 477 ps before.
+
+## Sign-off time-outs in the stock ngspice
+
+The whole sign-off, run in a clean clone with the stock ngspice build that CI uses, took four to five times longer a run than the same benches had taken during design, so every lookup, array, standby and most mismatch runs passed their time-outs. The bench `minutes` were raised (lookup 20, array 30, standby 20, mismatch 15) and the configuration doubles them with `patience = 2`.
