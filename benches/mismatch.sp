@@ -24,6 +24,8 @@ xcore vdd_core 0 rst req we
 .ic v(xcore.xcolumn8.d)=0 v(xcore.xcolumn8.db)={vdd} v(xcore.xcolumn9.d)=0 v(xcore.xcolumn9.db)={vdd} v(xcore.xcolumn10.d)=0 v(xcore.xcolumn10.db)={vdd} v(xcore.xcolumn11.d)=0 v(xcore.xcolumn11.db)={vdd}
 .ic v(xcore.xcolumn12.d)=0 v(xcore.xcolumn12.db)={vdd} v(xcore.xcolumn13.d)=0 v(xcore.xcolumn13.db)={vdd} v(xcore.xcolumn14.d)=0 v(xcore.xcolumn14.db)={vdd}
 
+* KLU halves the run time of the stock ngspice build on a netlist of this size
+.option klu
 .csparam tstop={stop_time}
 .control
 set num_threads=1

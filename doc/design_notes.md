@@ -56,4 +56,4 @@ The margin measure first looked for the match line crossing half supply from the
 
 ## Sign-off time-outs in the stock ngspice
 
-The whole sign-off, run in a clean clone with the stock ngspice build that CI uses, took four to five times longer a run than the same benches had taken during design, so every lookup, array, standby and most mismatch runs passed their time-outs. The bench `minutes` were raised (lookup 20, array 30, standby 20, mismatch 15) and the configuration doubles them with `patience = 2`.
+The whole sign-off, run in a clean clone with the stock ngspice build that CI uses, was many times slower a run than the same benches had been during design. Each lookup run had used 30 CPU-minutes and was still running when the time-out neared. On the first 60 ns of the lookup bench the stock build took 4.0 CPU-minutes with the default Sparse solver and 2.1 with KLU, so every bench deck now sets `.option klu`, and the configuration multiplies the bench `minutes` (lookup 20, array 30, standby 20, mismatch 15) by `patience = 4`.
