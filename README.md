@@ -73,7 +73,7 @@ A search runs in one clock. `req` is high during the high phase of that clock, s
 
 ## Building and testing
 
-The project needs these tools, all present on the `chip` machine image: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim code model and the `ivlng` library, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy. `pytest` and `matplotlib` are installed from `requirements.txt` by `make test`.
+The project needs these tools, all present on the `chip` machine image: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim code model and the `ivlng` library, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy. `pytest` is installed from `requirements.txt` by `make test`.
 
 ```
 make lookup     # builds the logic and runs the lookup bench at tt (the main job)
