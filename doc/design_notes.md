@@ -28,7 +28,7 @@ With the supplies last in the 156 ports of `cam_periphery`, ngspice renamed the 
 
 ## Operating point failed with the logic in the loop
 
-With `cam_ctrl` in d_cosim the operating point failed (gmin and source stepping), and ngspice went on from a state in which the control nodes sat at 0.27 V. The benches now start the transient with `uic` from the `.ic` values, while the logic holds `rst` high for the first two clocks so that every block is forced to its idle state.
+The first lookup run reported that gmin and source stepping had failed, and the control nodes sat near 0.27 V for the whole run. That run still had the unpowered periphery of the previous note, which is the likely cause of both. The benches were switched to start the transient with `uic` from the `.ic` values before that cause was found, and they still do, while the logic holds `rst` high for the first two clocks so that every block is forced to its idle state. Whether the operating point now converges without `uic` has not been run again.
 
 ## Back-to-back requests gave a PWL with repeated times
 
