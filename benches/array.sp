@@ -6,6 +6,10 @@ towline-cam full-array bench: twelve words preset, four written, hits and random
 
 .include $ROOT/benches/harness.sp
 
+* supplies, core apart so its current can be read
+vdd vdd 0 {vdd}
+vcore vdd_core 0 {vdd}
+
 * macro
 xcore vdd_core 0 rst req we
 + key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15

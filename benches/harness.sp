@@ -1,7 +1,3 @@
-* supplies, core apart so its current can be read
-vdd vdd 0 {vdd}
-vcore vdd_core 0 {vdd}
-
 * calibration and request logic
 .model cam_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cam_ctrl.vvp"] delay=1e-12
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
