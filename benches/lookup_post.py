@@ -10,6 +10,7 @@ from waveform import MeasureError, crossing, logic_level, peak, run_post, signal
 
 STAGES = 15
 SETTLE = 50e-12
+CODE_SETTLE = 1e-9
 
 
 def request_edges(waves, vdd, before=None):
@@ -57,6 +58,48 @@ def strobe_after(waves, vdd, start):
                     before=start + program.PERIOD)
 
 
+def replica_code(probes):
+    """R, the largest code that the calibration found too early, from each calibration search's
+    code and replica reading in order (True for too early), stepped as cam_ctrl steps them.
+
+    Returns R and the code that calibration sets. Raises MeasureError where a search ran at a code
+    the successive approximation would not have probed, or where the searches end before it does."""
+    best, mask, code = 0, 8, 8
+    second = retry = first_early = False
+    for index, (probed, early) in enumerate(probes):
+        if probed != code:
+            raise MeasureError(f"calibration search {index} ran at code {probed}, expected {code}")
+        if not second:
+            first_early, second = early, True
+            continue
+        if first_early != early and not retry:
+            retry, second = True, False
+            continue
+        best = code if (first_early or early) else best
+        second = retry = False
+        if mask == 1:
+            return best, min(best + 3, 15)
+        mask >>= 1
+        code = best | mask
+    raise MeasureError(f"calibration ended after {len(probes)} searches, before its last probe")
+
+
+def replica_lag(replica_crossings, crossings):
+    """Earliest replica crossing in calibration less the slowest single-miss crossing, positive when the replica is later."""
+    return worst(replica_crossings, "min") - worst(crossings, "max")
+
+
+def code_at(waves, vdd, at):
+    time = waves["time"]
+    code = 0
+    for bit in range(4):
+        level = logic_level(value_at(time, signal(waves, f"code{bit}"), at), vdd)
+        if level is None:
+            raise MeasureError(f"code{bit} unknown at {at * 1e9:.2f} ns")
+        code |= level << bit
+    return code
+
+
 def measure(waves, vdd, placed, final, word=15, column=True):
     time = waves["time"]
     figures = {}
@@ -69,23 +112,31 @@ def measure(waves, vdd, placed, final, word=15, column=True):
     figures["cal_searches"] = len(calibration)
     if len(calibration) < 8:
         raise MeasureError(f"only {len(calibration)} calibration searches")
+    probes, replica_crossings = [], []
     for edge in calibration:
         sample = program.FIRST_EDGE + program.PERIOD * round((edge - program.FIRST_EDGE) / program.PERIOD + 1)
-        if logic_level(value_at(time, signal(waves, "rflag"), sample - SETTLE), vdd) is None:
+        reading = logic_level(value_at(time, signal(waves, "rflag"), sample - SETTLE), vdd)
+        if reading is None:
             wrong += 1
             notes.append(f"rflag unknown at {sample * 1e9:.1f} ns")
+        probes.append((code_at(waves, vdd, edge + CODE_SETTLE), reading != 0))
+        evaluate = crossing(time, signal(waves, "xcore.pre_b"), vdd / 2, "rise", after=edge, before=sample)
+        replica = None if evaluate is None else crossing(time, signal(waves, "xcore.rml"), vdd / 2, "fall",
+                                                          after=evaluate, before=sample)
+        if replica is None:
+            raise MeasureError(f"no replica crossing in the calibration search at {edge * 1e9:.1f} ns")
+        replica_crossings.append(replica - edge)
     ready = logic_level(value_at(time, signal(waves, "ready"), program_start), vdd)
     failed = logic_level(value_at(time, signal(waves, "cal_fail"), program_start), vdd)
     if ready != 1 or failed != 0:
         wrong += 1
         notes.append("calibration not ready, or failed, when the program starts")
-    code = 0
-    for bit in range(4):
-        level = logic_level(value_at(time, signal(waves, f"code{bit}"), time[-1]), vdd)
-        if level is None:
-            raise MeasureError(f"code{bit} unknown at the end")
-        code |= level << bit
+    code = code_at(waves, vdd, time[-1])
     figures["code"] = code
+    figures["replica_code"], calibrated = replica_code(probes)
+    if calibrated != code:
+        wrong += 1
+        notes.append(f"code {code} at the end, but the calibration searches give {calibrated}")
 
     # program searches
     edges = list(calibration)
@@ -168,6 +219,8 @@ def measure(waves, vdd, placed, final, word=15, column=True):
             if mid is not None:
                 figures["margin_mid_ps"] = (mid - calibration[1] - slowest) * 1e12
         figures["crossing_ps"] = slowest * 1e12
+        figures["replica_crossing_ps"] = worst(replica_crossings, "min") * 1e12
+        figures["replica_lag_ps"] = replica_lag(replica_crossings, crossings) * 1e12
     else:
         notes.append("a single miss gave no crossing or strobe, so the margin is not measured")
     if "miss_bit15_after_stop" in strobes and "miss_bit15_other_after_hit" in strobes:

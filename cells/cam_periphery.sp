@@ -12,9 +12,9 @@
 + pre_b
 
 * sequencing
-xctrl rst req done we dis pre_b nsl_en bias_en we_hold vdd vss ctrl
+xctrl rst req done we dis pre_b nsl_en delay_start bias_en we_hold vdd vss ctrl
 xbias bias_en rst bias vdd vss delay_bias
-xdelay nsl_en code0 code1 code2 code3 bias tap vdd vss delay_line
+xdelay delay_start code0 code1 code2 code3 bias tap vdd vss delay_line
 xstrobe tap stb done vdd vss strobe_driver
 
 * wire load of the lines that span every row or column, 0.1 fF/um
@@ -22,6 +22,7 @@ cw_dis dis vss 7f
 cw_pre pre_b vss 7f
 cw_stb stb vss 7f
 cw_nsl nsl_en vss 7f
+cw_start delay_start vss 2f
 cw_hold we_hold vss 8f
 cw_bias bias vss 3f
 

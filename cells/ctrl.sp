@@ -1,4 +1,4 @@
-.subckt ctrl rst req done we dis pre_b nsl_en bias_en we_hold vdd vss
+.subckt ctrl rst req done we dis pre_b nsl_en delay_start bias_en we_hold vdd vss
 
 * input buffers
 xreq_in_p req_b req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
@@ -9,12 +9,12 @@ xrst_in_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xrst_in_n rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * discharge pulse, ended by three slow stages
-xdis_d1_p dis_t1 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
-xdis_d1_n dis_t1 go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
-xdis_d2_p dis_t2 dis_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
-xdis_d2_n dis_t2 dis_t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
-xdis_d3_p dis_end_b dis_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
-xdis_d3_n dis_end_b dis_t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
+xdis_d1_p dis_t1 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
+xdis_d1_n dis_t1 go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
+xdis_d2_p dis_t2 dis_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
+xdis_d2_n dis_t2 dis_t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
+xdis_d3_p dis_end_b dis_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
+xdis_d3_n dis_end_b dis_t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
 xdis_gate_pa dis_n go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulse while go is high and the delay has not caught up
 xdis_gate_pb dis_n dis_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulse while go is high and the delay has not caught up
 xdis_gate_na dis_n go dis_gate_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulse while go is high and the delay has not caught up
@@ -51,10 +51,10 @@ xpre_gate_pc pre_n rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xpre_gate_na pre_n pre_go pre_gate_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
 xpre_gate_nb pre_gate_s1 pre_end_b pre_gate_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
 xpre_gate_nc pre_gate_s2 rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
-xpre_mid_p pre_mid_b pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; taper to the output stage
-xpre_mid_n pre_mid_b pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; taper to the output stage
+xpre_mid_p pre_mid_b pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
+xpre_mid_n pre_mid_b pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
 xpre_out_p pre_b pre_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 17 precharge gates and 70 um of wire
-xpre_out_n pre_b pre_mid_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 17 precharge gates and 70 um of wire
+xpre_out_n pre_b pre_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; falling edge opens the precharge window
 
 * evaluate set pulse, after pre_b is back up
 xeval_d0_p eval_e1 pre_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the precharge device is off first
@@ -91,6 +91,31 @@ xnsl_mid_p nsl_mid_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 a
 xnsl_mid_n nsl_mid_b q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
 xnsl_out_p nsl_en nsl_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 26 nand inputs and 50 um of wire
 xnsl_out_n nsl_en nsl_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 26 nand inputs and 50 um of wire
+
+* search in flight, set by the discharge pulse and cleared by done or rst
+xarm_pa armed dis_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
+xarm_pb armed armed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
+xarm_na armed dis_n arm_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
+xarm_nb arm_s armed_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
+xarmb_pa armed_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
+xarmb_pb armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
+xarmb_na armed_b reset_b armb_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
+xarmb_nb armb_s armed vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
+
+* delay-line start, delay_start = armed and (early or nsl_en latch)
+* The line starts two timer stages before the end of the precharge window, so that code 0
+* strobes more than a step before the replica crosses at every corner. The nsl_en latch holds
+* the start once the request has fallen, and done clears it with nsl_en.
+xearly_p early pre_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on the timer node
+xearly_n early pre_t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on the timer node
+xstart_pa start_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; release edge only
+xstart_pb start_n early start_ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair, release edge only
+xstart_pc start_ps q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair, release edge only
+xstart_na start_n armed start_ns vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; timed edge through two devices
+xstart_nb start_ns early vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; timed edge through two devices
+xstart_nc start_ns q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; holds the start once the request falls
+xstart_out_p delay_start start_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage, reset and mux inputs of the delay line
+xstart_out_n delay_start start_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage, reset and mux inputs of the delay line
 
 * bias on from the request until the latch clears
 xbias_or_pa bias_n go bias_or_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum

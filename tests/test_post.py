@@ -3,7 +3,7 @@ import pytest
 
 import array_post
 import program
-from lookup_post import strobe_margin
+from lookup_post import replica_code, replica_lag, strobe_margin
 from waveform import MeasureError
 
 VDD = 1.8
@@ -77,3 +77,52 @@ def test_discharge_of_an_earlier_hit_is_not_the_crossing():
     crossing, margin = strobe_margin(time, match_line, strobe, VDD, 1.0e-9, 8e-9, evaluate=2.5e-9)
     assert crossing == pytest.approx(2.0e-9, abs=2e-12)
     assert margin == pytest.approx(300e-12, abs=2e-12)
+
+
+def pairs(*steps):
+    return [probe for step in steps for probe in (step, step)]
+
+
+def test_replica_code_of_a_boundary_at_code_5():
+    # codes 1 to 5 read too early, 6 and above miss
+    probes = pairs((8, False), (4, True), (6, False), (5, True))
+    assert replica_code(probes) == (5, 8)
+
+
+def test_replica_code_when_every_code_misses():
+    assert replica_code(pairs((8, False), (4, False), (2, False), (1, False))) == (0, 3)
+
+
+def test_replica_code_saturates_when_no_code_misses():
+    assert replica_code(pairs((8, True), (12, True), (14, True), (15, True))) == (15, 15)
+
+
+def test_a_split_pair_is_repeated_and_a_second_split_counts_as_early():
+    probes = [(8, True), (8, False), (8, False), (8, False)]      # split, then agreeing misses
+    probes += [(4, False), (4, True), (4, True), (4, False)]      # split twice: too early
+    probes += pairs((6, False), (5, False))
+    assert replica_code(probes) == (4, 7)
+
+
+def test_replica_code_rejects_a_code_the_search_would_not_probe():
+    with pytest.raises(MeasureError):
+        replica_code(pairs((8, False), (2, False), (1, False), (1, False)))
+
+
+def test_replica_code_needs_every_probe():
+    with pytest.raises(MeasureError):
+        replica_code(pairs((8, False), (4, True), (6, False)))
+
+
+def test_replica_lag_takes_the_earliest_replica_and_the_slowest_miss():
+    assert replica_lag([420e-12, 400e-12], [330e-12, 350e-12]) == pytest.approx(50e-12)
+    assert replica_lag([400e-12, 420e-12], [350e-12, 330e-12]) == pytest.approx(50e-12)
+
+
+def test_a_leading_replica_gives_a_negative_lag():
+    assert replica_lag([300e-12], [350e-12]) == pytest.approx(-50e-12)
+
+
+def test_replica_lag_needs_crossings():
+    with pytest.raises(MeasureError):
+        replica_lag([], [350e-12])
