@@ -57,3 +57,23 @@ The margin measure first looked for the match line crossing half supply from the
 ## Sign-off time-outs in the stock ngspice
 
 The whole sign-off, run in a clean clone with the stock ngspice build that CI uses, was many times slower a run than the same benches had been during design. Each lookup run had used 30 CPU-minutes and was still running when the time-out neared. On the first 60 ns of the lookup bench the stock build took 4.0 CPU-minutes with the default Sparse solver and 2.1 with KLU, so every bench deck now sets `.option klu`, and the configuration multiplies the bench `minutes` (lookup 20, array 30, standby 20, mismatch 15) by `patience = 4`.
+
+## Energizer late with the real search-line loads
+
+The lookup bench had loaded the energizer search lines with off pass-gate diffusion only. With the on transmission gates, miss nodes and energizer gates of the other fifteen words on one line, `slb0` took 400 ps to fall from 90 % to 10 % at tt behind the 0.84 um pull-down of `esl_driver`, and `en` reached 90 % only 50 ps before the end of `dis`. The output stages are now 4.0/2.0 um and `slb` is driven straight from the key pin, one stage ahead of `sl`. After the discharge pulse was shortened (below), `en` reaches 90 % 85 to 145 ps before `dis` ends at the five corners (`hit_after_energizer_miss`, schematic).
+
+## Replica led the far word
+
+The replica's bit-15 pull-down was already longer than a stored cell's, yet the replica crossed half supply 55 to 136 ps before word 15's bit-15 miss after a hit. The nodes between the search and data devices of a word that has just hit hold about vdd - Vt, while the replica's start each search empty, because its match line discharges through them every time. The charge they take off the match line outran the weaker pull-down. Each of the replica's 24 stack nodes is now charged through an nmos from vdd during precharge, which stops at vdd - Vt as the search device does. With devices equal to a stored cell's, the replica then tracked word 15 within 5 ps at every corner in a row-pair deck.
+
+## Replica lag that shrank or reversed at ss
+
+Three ways of adding the lag were tried in the row-pair deck. A longer search device gave lags that did not grow with length and fell below zero at ss for 0.2 and 0.25 um, because at this width the kit's nmos model has separate parameter sets (bins) for 0.15 to 0.18, 0.18 to 0.25 and 0.25 to 0.5 um. Extra drain capacitance on the replica's match line made the replica earlier at ss, because its precharge fell further short of the supply in the window. A longer data device at the bottom of the bit-15 stack gave a lag that grows with length at every corner and leaves the precharge alone, so the replica first used 0.35 um there, which gave lags of 44 ps at sf to 108 ps at fs in the lookup bench.
+
+## Replica lag below zero in a mismatch sample
+
+With the 0.35 um data device, one of the ten mismatch samples at ss, 1.62 V and 85 C had the replica 15 ps ahead of word 15, and the lag spread from -15 to 228 ps. The kit gives a minimum nmos (0.42/0.15 um) a threshold sigma of about 55 mV, so word 15's bit-15 crossing alone has a sigma of about 45 ps at that corner (499 to 667 ps after `nsl_en` over the samples), and the lag a sigma of about 65 ps. Splitting the replica's path into two or four parallel stacks cut the lag sigma only from 50 to 40 ps in thirty row-pair samples, because word 15's own spread dominates, and it lost the tracking over the corners. The data device is now 0.45 um long, which puts the mean lag at about three sigma at that corner (74 to 261 ps in thirty row-pair samples).
+
+## Calibration boundary at R = 1
+
+With the delay line started at the end of the precharge window, calibration ended with R = 1 at ss, sf and fs. Code 0 strobed more than two steps before the replica crossed, but the flag latch reads a falling match line as a miss while it is still at 0.75 to 0.9 vdd, because the line keeps falling while the latch resolves. The boundary therefore lies 60 to 170 ps ahead of the half-supply crossing, depending on the corner. The start was moved two stages earlier in the precharge timer (`pre_t3`), and R is now 3 or 4 at every corner.
