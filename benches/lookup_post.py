@@ -40,6 +40,19 @@ def idle_faults(waves, vdd, edges):
     return faults
 
 
+def ready_faults(waves, vdd, placed):
+    """Operations presented while `ready` is not high, sampled where the user presents each one."""
+    time, ready = waves["time"], signal(waves, "ready")
+    faults = []
+    for item in placed:
+        if item["kind"] == "stop":
+            continue
+        present = program.edge_time(item["cycle"] - 1) + program.PRESENT_DELAY
+        if logic_level(value_at(time, ready, present), vdd) != 1:
+            faults.append(f"{item.get('label', item['kind'])} in cycle {item['cycle']}")
+    return faults
+
+
 def strobe_margin(time, match_line, strobe, vdd, request, end, evaluate=None):
     """Crossing of a missing match line through half supply, from the request, and the strobe's lead over it.
 
@@ -141,6 +154,13 @@ def measure(waves, vdd, placed, final, word=15, column=True):
     faults = idle_faults(waves, vdd, edges)
     figures["idle_faults"] = faults
     wrong += faults
+
+    # ready at every presentation
+    late = ready_faults(waves, vdd, placed)
+    figures["ready_faults"] = len(late)
+    wrong += len(late)
+    notes += [f"{fault} presented while ready is low" for fault in late]
+
     figures["wrong_flags"] = wrong
 
     # stored cells at the end

@@ -65,7 +65,7 @@ module cam_ctrl (
       ready       <= 1'b0;
       cal_fail    <= 1'b0;
     end else if (calibrated) begin
-      ready <= ~write_first;
+      ready <= ~(accept & write);
     end else if (!probing) begin
       probing  <= 1'b1;
       bit_mask <= 4'b1000;
