@@ -4,9 +4,11 @@ SIGNOFF ?= signoff
 SIGNOFF_JOBS ?= $(shell nproc)
 CONFIG := signoff/towline_cam.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STIMULUS := $(foreach bench,lookup mismatch array standby,benches/$(bench)_stimulus.sp)
+STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
+DRIFT_CORNER ?= ss
+TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic stimulus lookup array standby mismatch blocks deps test clean
+.PHONY: all logic stimulus lookup array standby mismatch blocks drift drift-temperature deps test clean
 
 all: logic stimulus
 
@@ -27,6 +29,37 @@ lookup array standby mismatch: all
 
 blocks: all
 	$(SIGNOFF) sim benches/blocks.toml delay_line --corner tt
+
+drift: all
+	$(SIGNOFF) sim -j 2 $(CONFIG) drift_down drift_up --corner $(DRIFT_CORNER)
+
+# Calibrate at one end of the temperature range, then search at the other with that code, both ways.
+# The wrapper passes the logic through with CODE=-1 and replaces the calibrated code otherwise.
+TEMPERATURE_RUNS := build/drift_temperature
+TEMPERATURE_FIGURES := 'wrong_flags=[0-9]*\|code=[0-9]*\|margin_ps=[-0-9.]*\|crossing_ps=[-0-9.]*'
+
+drift-temperature: all
+	rm -rf $(TEMPERATURE_RUNS) && mkdir -p $(TEMPERATURE_RUNS)
+	set -e; for pair in "0 85" "85 0"; do \
+	  set -- $$pair; \
+	  $(IVERILOG) -g2012 -s cam_ctrl_code_cosim -Pcam_ctrl_code_cosim.CODE=-1 -o build/cam_ctrl_code.vvp \
+	    benches/cam_ctrl_code.sv rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv; \
+	  $(SIGNOFF) sim -j 1 --out $(TEMPERATURE_RUNS)/calibrate_$$1 benches/drift_temperature.toml drift_temperature \
+	    --corner $(TEMPERATURE_CORNER) --at temp=$$1 > $(TEMPERATURE_RUNS)/calibrate_$$1.log; \
+	  cat $(TEMPERATURE_RUNS)/calibrate_$$1.log; \
+	  code=$$(sed -n 's/.*[ ,]code=\([0-9]*\).*/\1/p' $(TEMPERATURE_RUNS)/calibrate_$$1.log); \
+	  test -n "$$code"; \
+	  $(IVERILOG) -g2012 -s cam_ctrl_code_cosim -Pcam_ctrl_code_cosim.CODE=$$code -o build/cam_ctrl_code.vvp \
+	    benches/cam_ctrl_code.sv rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv; \
+	  $(SIGNOFF) sim -j 1 --out $(TEMPERATURE_RUNS)/search_$$2 benches/drift_temperature.toml drift_temperature \
+	    --corner $(TEMPERATURE_CORNER) --at temp=$$2 > $(TEMPERATURE_RUNS)/search_$$2.log; \
+	  cat $(TEMPERATURE_RUNS)/search_$$2.log; \
+	  echo "$(TEMPERATURE_CORNER), calibrated at $$1 C:" $$(grep -o $(TEMPERATURE_FIGURES) $(TEMPERATURE_RUNS)/calibrate_$$1.log) \
+	    >> $(TEMPERATURE_RUNS)/summary.log; \
+	  echo "$(TEMPERATURE_CORNER), code from $$1 C, searched at $$2 C:" $$(grep -o $(TEMPERATURE_FIGURES) $(TEMPERATURE_RUNS)/search_$$2.log) \
+	    >> $(TEMPERATURE_RUNS)/summary.log; \
+	done
+	cat $(TEMPERATURE_RUNS)/summary.log
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -38,7 +38,6 @@ module cam_ctrl_ready_tb;
   // launches seen in each cycle
   int req_rises = 0;
   int we_rises = 0;
-
   int total_req = 0;
 
   always @(posedge req) begin
@@ -194,6 +193,7 @@ module cam_ctrl_ready_tb;
     repeat (RANDOM_CYCLES) cycle(RANDOM);
 
     // a reset in the first clock of a write, then a replica too early at every code
+    cycle(IDLE);
     cycle(WRITE);
     recalibrate(16);
     repeat (8) cycle(RANDOM);

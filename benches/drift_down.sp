@@ -1,0 +1,54 @@
+towline-cam supply-drift bench: calibrated at 1.98 V, searched at 1.62 V
+
+.param vcal=1.98 vsearch=1.62
+
+.include $ROOT/benches/drift_stimulus.sp
+.include $ROOT/cells/cam_periphery.sp
+.include $ROOT/benches/lookup_core.sp
+
+.model cam_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cam_ctrl.vvp"] delay=1e-12
+.include $ROOT/benches/drift_harness.sp
+
+* supplies, ramped together while the clock is stopped, core apart so its current can be read
+vdd vdd 0 pwl(0 {vcal} {ramp_start} {vcal} {ramp_end} {vsearch})
+vcore vdd_core 0 pwl(0 {vcal} {ramp_start} {vcal} {ramp_end} {vsearch})
+
+* macro
+xcore vdd_core 0 rst req we
++ key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
++ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ code0 code1 code2 code3
++ match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 rflag
++ lookup_core
+
+* word 15 preset, the column cleared
+.ic v(xcore.xword15.xbit0.d)={vcal} v(xcore.xword15.xbit0.db)=0 v(xcore.xword15.xbit1.d)={vcal} v(xcore.xword15.xbit1.db)=0 v(xcore.xword15.xbit2.d)=0 v(xcore.xword15.xbit2.db)={vcal} v(xcore.xword15.xbit3.d)=0 v(xcore.xword15.xbit3.db)={vcal}
+.ic v(xcore.xword15.xbit4.d)=0 v(xcore.xword15.xbit4.db)={vcal} v(xcore.xword15.xbit5.d)={vcal} v(xcore.xword15.xbit5.db)=0 v(xcore.xword15.xbit6.d)=0 v(xcore.xword15.xbit6.db)={vcal} v(xcore.xword15.xbit7.d)={vcal} v(xcore.xword15.xbit7.db)=0
+.ic v(xcore.xword15.xbit8.d)={vcal} v(xcore.xword15.xbit8.db)=0 v(xcore.xword15.xbit9.d)=0 v(xcore.xword15.xbit9.db)={vcal} v(xcore.xword15.xbit10.d)={vcal} v(xcore.xword15.xbit10.db)=0 v(xcore.xword15.xbit11.d)=0 v(xcore.xword15.xbit11.db)={vcal}
+.ic v(xcore.xword15.xbit12.d)={vcal} v(xcore.xword15.xbit12.db)=0 v(xcore.xword15.xbit13.d)={vcal} v(xcore.xword15.xbit13.db)=0 v(xcore.xword15.xbit14.d)=0 v(xcore.xword15.xbit14.db)={vcal} v(xcore.xword15.xbit15.d)={vcal} v(xcore.xword15.xbit15.db)=0
+.ic v(xcore.xcolumn0.d)=0 v(xcore.xcolumn0.db)={vcal} v(xcore.xcolumn1.d)=0 v(xcore.xcolumn1.db)={vcal} v(xcore.xcolumn2.d)=0 v(xcore.xcolumn2.db)={vcal} v(xcore.xcolumn3.d)=0 v(xcore.xcolumn3.db)={vcal}
+.ic v(xcore.xcolumn4.d)=0 v(xcore.xcolumn4.db)={vcal} v(xcore.xcolumn5.d)=0 v(xcore.xcolumn5.db)={vcal} v(xcore.xcolumn6.d)=0 v(xcore.xcolumn6.db)={vcal} v(xcore.xcolumn7.d)=0 v(xcore.xcolumn7.db)={vcal}
+.ic v(xcore.xcolumn8.d)=0 v(xcore.xcolumn8.db)={vcal} v(xcore.xcolumn9.d)=0 v(xcore.xcolumn9.db)={vcal} v(xcore.xcolumn10.d)=0 v(xcore.xcolumn10.db)={vcal} v(xcore.xcolumn11.d)=0 v(xcore.xcolumn11.db)={vcal}
+.ic v(xcore.xcolumn12.d)=0 v(xcore.xcolumn12.db)={vcal} v(xcore.xcolumn13.d)=0 v(xcore.xcolumn13.db)={vcal} v(xcore.xcolumn14.d)=0 v(xcore.xcolumn14.db)={vcal}
+
+* KLU halves the run time of the stock ngspice build on a netlist of this size
+.option klu
+.csparam tstop={stop_time}
+.control
+set num_threads=1
+save v(vdd) v(clk) v(req) v(rst) v(we) v(ready) v(cal_fail) v(code0)
+save v(code1) v(code2) v(code3) v(match15) v(rflag) v(xcore.ml15) v(xcore.rml) v(xcore.xperiphery.stb)
+save v(xcore.xperiphery.dis) v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.xword15.en) v(xcore.xperiphery.xdelay.slow1) v(xcore.xperiphery.xdelay.slow2) v(xcore.xperiphery.xdelay.slow3) v(xcore.xperiphery.xdelay.slow4)
+save v(xcore.xperiphery.xdelay.slow5) v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12)
+save v(xcore.xperiphery.xdelay.slow13) v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5)
+save v(xcore.xperiphery.xdelay.tap6) v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13)
+save v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0.d) v(xcore.xword15.xbit1.d) v(xcore.xword15.xbit2.d) v(xcore.xword15.xbit3.d) v(xcore.xword15.xbit4.d) v(xcore.xword15.xbit5.d)
+save v(xcore.xword15.xbit6.d) v(xcore.xword15.xbit7.d) v(xcore.xword15.xbit8.d) v(xcore.xword15.xbit9.d) v(xcore.xword15.xbit10.d) v(xcore.xword15.xbit11.d) v(xcore.xword15.xbit12.d) v(xcore.xword15.xbit13.d)
+save v(xcore.xword15.xbit14.d) v(xcore.xword15.xbit15.d)
+tran 100p $&tstop uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata drift_down.dat v(vdd) v(clk) v(req) v(rst) v(we) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match15) v(rflag) v(xcore.ml15) v(xcore.rml) v(xcore.xperiphery.stb) v(xcore.xperiphery.dis) v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.xword15.en) v(xcore.xperiphery.xdelay.slow1) v(xcore.xperiphery.xdelay.slow2) v(xcore.xperiphery.xdelay.slow3) v(xcore.xperiphery.xdelay.slow4) v(xcore.xperiphery.xdelay.slow5) v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12) v(xcore.xperiphery.xdelay.slow13) v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5) v(xcore.xperiphery.xdelay.tap6) v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13) v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0.d) v(xcore.xword15.xbit1.d) v(xcore.xword15.xbit2.d) v(xcore.xword15.xbit3.d) v(xcore.xword15.xbit4.d) v(xcore.xword15.xbit5.d) v(xcore.xword15.xbit6.d) v(xcore.xword15.xbit7.d) v(xcore.xword15.xbit8.d) v(xcore.xword15.xbit9.d) v(xcore.xword15.xbit10.d) v(xcore.xword15.xbit11.d) v(xcore.xword15.xbit12.d) v(xcore.xword15.xbit13.d) v(xcore.xword15.xbit14.d) v(xcore.xword15.xbit15.d)
+.endc
+.end
