@@ -1,8 +1,9 @@
 * calibration and request logic
-* The thresholds sit inside 40 to 60 % of both supplies, and the logic's levels are scaled to the
-* ramped rail, as logic on the macro's own supply would drive them.
+* User-side inputs switch at the mean of the two half supplies, inside 40 to 60 % of either. The
+* replica flag is read only during calibration, so its window is that of the calibration supply.
+* The logic's levels follow the ramped rail, as logic on the macro's own supply would drive them.
 .model to_digital adc_bridge in_low={(vcal+vsearch)/4} in_high={(vcal+vsearch)/4} rise_delay=1e-12 fall_delay=1e-12
-.model to_digital_window adc_bridge in_low={0.4*max(vcal,vsearch)} in_high={0.6*min(vcal,vsearch)} rise_delay=1e-12 fall_delay=1e-12
+.model to_digital_window adc_bridge in_low={0.4*vcal} in_high={0.6*vcal} rise_delay=1e-12 fall_delay=1e-12
 .model to_unit dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
 aclock [clk rst_n search write] [d_clk d_rst_n d_search d_write] to_digital
 aflag [rflag] [d_rflag] to_digital_window
