@@ -5,7 +5,6 @@ SIGNOFF_JOBS ?= $(shell nproc)
 CONFIG := signoff/towline_cam.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
-DRIFT_CORNER ?= ss
 TEMPERATURE_CORNER ?= ss
 
 .PHONY: all logic stimulus lookup array standby mismatch blocks drift drift-temperature deps test clean
@@ -31,7 +30,7 @@ blocks: all
 	$(SIGNOFF) sim benches/blocks.toml delay_line --corner tt
 
 drift: all
-	$(SIGNOFF) sim -j 2 $(CONFIG) drift_down drift_up --corner $(DRIFT_CORNER)
+	$(SIGNOFF) sim -j 2 $(CONFIG) drift_down drift_up
 
 # Calibrate at one end of the temperature range, then search at the other with that code, both ways.
 # The wrapper passes the logic through with CODE=-1 and replaces the calibrated code otherwise.
