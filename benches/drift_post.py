@@ -53,8 +53,9 @@ def measure(waves, placed, final):
     # lookup measures at the search supply
     scaled = per_unit(waves)
     found, notes = lookup_post.measure(scaled, 1.0, placed, final, column=False)
-    # the mid-scale probe ran at the calibration supply, so it says nothing about the searches here
-    found.pop("margin_mid_ps", None)
+    # the calibration probes ran at the other supply, so their margin and replica figures say nothing here
+    for name in ("margin_mid_ps", "replica_crossing_ps", "replica_lag_ps"):
+        found.pop(name, None)
     figures.update(found)
     return figures, notes
 

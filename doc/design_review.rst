@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added the last four cases. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The code is set once at reset. A die calibrated at 1.98 V and then run at 1.62 V keeps its strobe while the crossing moves later, and no bench searches at a supply or temperature other than the one it calibrated at.
      - serious
      - The delay bias is referenced to an NMOS with its gate at vdd, so the step follows the NMOS match-line discharge over supply and temperature.
-     - Pending: searches at each supply and temperature extreme with the code calibrated at the opposite one (``drift_recheck``).
+     - See case 22.
    * - 13
      - A single miss just after an exact hit is slower than the replica, because the nodes between the search and data devices keep their charge from the hit, while the replica's start empty.
      - serious
@@ -82,3 +82,53 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - The lookup bench runs an exact hit straight after the search that misses in all three energizer bits, with ``key`` changing at the clock edge that launches the search.
      - ``search_typical`` and ``match_flags`` at every corner.
+   * - 15
+     - ``ready`` one clock late. A write presented in cycle k-1 set ``write_first`` at edge k, but ``ready`` still read 1 in cycle k, so a request presented then was dropped with no ``req`` or ``we``, and the user read the previous flags. A user that waited for ``ready`` with a write every fourth request launched 27 of 39 searches.
+     - serious
+     - ``ready`` is registered from the next value of ``write_first`` (``ready <= ~(accept & write)``), so it is low in the first clock of a write.
+     - Icarus test of a user that presents only while ``ready`` is high, with writes between searches and requests presented while it is low (``tests/test_ready.py``, three seeds). The lookup and drift post scripts count each presentation with ``ready`` low (``ready_faults``, in ``wrong_flags``).
+   * - 16
+     - Energizer search lines loaded in the lookup bench by off pass-gate diffusion only. In every real word one transmission gate of each energizer bit is on and hangs its ``miss`` node and energizer gates on the line. With that load ``en`` reached 90 % only 50 ps before the end of ``dis`` at tt.
+     - serious
+     - The lookup bench loads each energizer search line with the on gates, miss nodes and energizer gates of the other fifteen words, all on the line that word 15 follows, and the match-line lumps carry the clamp and keeper-inverter gates. ``esl_driver`` has 4.0/2.0 um outputs and drives ``slb`` straight from the key pin.
+     - Lookup bench at every corner, sf first (``hit_after_energizer_miss``). ``en`` reaches 90 % 85 to 145 ps before ``dis`` ends.
+   * - 17
+     - The replica led the slowest real single miss by 55 to 136 ps, because its stack nodes started each search empty while a word that has just hit keeps them at vdd - Vt. A fixed lag device could not cover the spread.
+     - serious
+     - Each replica stack node of bits 3 to 14 is charged from vdd through an nmos during precharge, as an exact hit leaves it, so the replica tracks word 15 within 5 ps. The lag comes from a 0.45 um data device in the replica's bit-15 stacks, with no ceiling of its own.
+     - ``replica_lag`` (at least 30 ps at every corner) and ``replica_lag_mismatch`` (above 0 ps in every sample at ss, 85 C), printed by the lookup and mismatch benches as ``replica_lag_ps``.
+   * - 18
+     - Calibration never left code 3. R ended at 0 at every corner and sample, because code 0 strobed only 45 to 75 ps before the replica crossed, and a replica a little faster would read a miss at code 0 unseen.
+     - serious
+     - The delay line starts two stages before the end of the precharge timer (case 24), so code 0 strobes several steps before the replica crosses and calibration probes a real boundary.
+     - ``replica_code`` and ``replica_code_mismatch``: R from 1 to 12 at every corner and sample, printed as ``replica_code``.
+   * - 19
+     - A match line whose energizer bits matched floats after its search, and the falling NOR search lines couple it below ground.
+     - minor
+     - See the design notes.
+     - Standby bench prints the lowest and highest match-line voltage over the clock stop.
+   * - 20
+     - The full-array bench, the only one with all 256 cells as transistors, had no flipped-cell check.
+     - minor
+     - All 256 storage nodes are compared with the written pattern at the end.
+     - ``array_typical`` counts flipped cells in ``wrong_flags``.
+   * - 21
+     - Comments that disagreed with the circuit: ``esl_driver`` claimed two stages to each output, and the replica's energizer-bit devices claimed a stored cell's load.
+     - minor
+     - Comments corrected with the circuit changes of case 16.
+     - Reading.
+   * - 22
+     - Supply drift. The code is set once after reset, so a die calibrated at one end of the supply range and run at the other keeps its strobe while the match line moves.
+     - serious
+     - The delay bias is referenced to an nmos with its gate at vdd. Drift decks calibrate at one supply extreme and search at the other, both ways.
+     - ``drift_down`` and ``drift_up`` rows at ff (no wrong flag, margin at least 150 ps). Temperature drift is the recorded make target ``drift-temperature``.
+   * - 23
+     - Latency at ss with the replica lagging. ``req`` to ``nsl_en`` took 2.42 ns at ss against 1.7 ns in the budget.
+     - minor
+     - The discharge pulse is set by three 0.3 um stages instead of 0.45 um ones, now that ``en`` settles early, and the falling edge of ``pre_b`` is driven harder.
+     - ``latency`` at every corner. ``req`` to ``nsl_en`` is 2.21 ns at ss, and the latency 3.49 ns.
+   * - 24
+     - Starting the delay line ahead of ``nsl_en``. A start gated by the end of the precharge window alone falls when ``req`` falls, which at ss comes before the strobe of the highest codes, and a start that fell with ``done`` while the window was still open would fire again. The flag latch also reads a falling match line as a miss while it is still at 0.75 to 0.9 vdd, so a start at the end of the window left R at 1 at ss, sf and fs.
+     - serious
+     - A latch ``armed`` is set by the discharge pulse and cleared with ``nsl_en`` by ``done`` or ``rst``. The start is ``armed`` and (``pre_t3`` inverted, or the ``nsl_en`` latch), so it rises two timer stages before the window ends, holds after ``req`` falls, and falls once with ``done``. A code that strobes before precharge ends reads the replica as a match, which is what too early means.
+     - Lookup bench: every stage idle before each discharge, nine calibration searches with no split pair and R from 3 to 4 at the five corners. Reset during a search is left to the logic bench (pending).
