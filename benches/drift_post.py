@@ -37,7 +37,7 @@ def flat_supply(waves, after, before):
     return float(supply[inside].mean())
 
 
-def measure(waves, placed, final):
+def measure(waves, placed, final, forced_code=False):
     stops = [item for item in placed if item["kind"] == "stop"]
     if len(stops) != 1:
         raise MeasureError("the program needs exactly one clock stop for the ramp")
@@ -52,7 +52,7 @@ def measure(waves, placed, final):
 
     # lookup measures at the search supply
     scaled = per_unit(waves)
-    found, notes = lookup_post.measure(scaled, 1.0, placed, final, column=False)
+    found, notes = lookup_post.measure(scaled, 1.0, placed, final, column=False, forced_code=forced_code)
     # the calibration probes ran at the other supply, so their margin and replica figures say nothing here
     for name in ("margin_mid_ps", "replica_crossing_ps", "replica_lag_ps"):
         found.pop(name, None)
@@ -64,4 +64,6 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: drift_post.py BENCH")
     placed, _, final = program.drift_program()
-    sys.exit(run_post(sys.argv[1], lambda waves, vdd: measure(waves, placed, final)))
+    # the temperature-drift searches run with the code of the other temperature, set by a bench wrapper
+    forced = sys.argv[1] == "drift_temperature"
+    sys.exit(run_post(sys.argv[1], lambda waves, vdd: measure(waves, placed, final, forced)))

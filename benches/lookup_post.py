@@ -113,7 +113,7 @@ def code_at(waves, vdd, at):
     return code
 
 
-def measure(waves, vdd, placed, final, word=15, column=True):
+def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
     time = waves["time"]
     figures = {}
     notes = []
@@ -147,7 +147,9 @@ def measure(waves, vdd, placed, final, word=15, column=True):
     code = code_at(waves, vdd, time[-1])
     figures["code"] = code
     figures["replica_code"], calibrated = replica_code(probes)
-    if calibrated != code:
+    if forced_code:
+        figures["calibrated_code"] = calibrated
+    elif calibrated != code:
         wrong += 1
         notes.append(f"code {code} at the end, but the calibration searches give {calibrated}")
 
