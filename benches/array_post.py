@@ -10,6 +10,10 @@ from waveform import MeasureError, integral, logic_level, run_post, signal, valu
 
 SETTLE = 50e-12
 
+# block groups of the core, each on its own supply source vrail_NAME in the deck
+RAILS = ("array", "esl", "nsl", "write", "ctrl", "timing", "flag")
+MATCH_LINES = tuple(f"xcore.ml{word}" for word in range(program.WORDS)) + ("xcore.rml",)
+
 
 def calibration_faults(waves, vdd):
     time = waves["time"]
@@ -39,37 +43,89 @@ def flag_errors(waves, vdd, placed, notes):
     return wrong
 
 
+def flipped_cells(waves, vdd, stored, notes):
+    """Storage nodes of all 256 cells at the end of the run against the words they must hold."""
+    time = waves["time"]
+    flipped = 0
+    for word in range(program.WORDS):
+        if word not in stored:
+            raise MeasureError(f"no stored value for word {word}")
+        for bit in range(program.BITS):
+            expected = (stored[word] >> bit) & 1
+            node = f"xcore.xword{word}.xbit{bit}.d"
+            if logic_level(value_at(time, signal(waves, node), time[-1]), vdd) != expected:
+                flipped += 1
+                notes.append(f"{node} does not hold {expected}")
+    return flipped
+
+
+def rail_charge(waves, rail, begin, end):
+    """Charge drawn from one block group's supply between two times."""
+    return -integral(waves["time"], signal(waves, f"vrail_{rail}#branch"), begin, end)
+
+
 def search_energy(waves, vdd, item):
-    """Energy drawn from the core supply over the search's clock cycle."""
+    """Energy drawn from each block group's supply over the search's clock cycle."""
     start = program.edge_time(item["cycle"])
-    charge = -integral(waves["time"], signal(waves, "vcore#branch"), start, start + program.PERIOD)
-    return charge * vdd
+    return {rail: rail_charge(waves, rail, start, start + program.PERIOD) * vdd for rail in RAILS}
 
 
-def standby_current(waves, placed):
-    """Mean core supply current over the last half of the clock stop."""
+def energy_figures(energies):
+    """Mean energy of each block group over the searches, their sum, and the largest search, in pJ."""
+    if not energies:
+        raise MeasureError("no random search")
+    figures = {}
+    for rail in RAILS:
+        figures[f"energy_{rail}_pj"] = sum(energy[rail] for energy in energies) / len(energies) * 1e12
+    figures["energy_pj"] = sum(figures[f"energy_{rail}_pj"] for rail in RAILS)
+    figures["energy_max_pj"] = max(sum(energy[rail] for rail in RAILS) for energy in energies) * 1e12
+    return figures
+
+
+def last_stop(placed):
     stops = [item for item in placed if item["kind"] == "stop"]
     if not stops:
         raise MeasureError("the program has no clock stop")
     stop = stops[-1]
-    end = program.edge_time(stop["cycle"] + stop["cycles"])
+    return program.edge_time(stop["cycle"]), program.edge_time(stop["cycle"] + stop["cycles"]), stop
+
+
+def standby_current(waves, placed):
+    """Mean current of each block group's supply over the last half of the clock stop."""
+    _, end, stop = last_stop(placed)
     begin = program.edge_time(stop["cycle"] + stop["cycles"] // 2)
-    return -integral(waves["time"], signal(waves, "vcore#branch"), begin, end) / (end - begin)
+    return {rail: rail_charge(waves, rail, begin, end) / (end - begin) for rail in RAILS}
+
+
+def match_line_range(waves, placed):
+    """Lowest and highest voltage of any match line over the whole clock stop."""
+    begin, end, _ = last_stop(placed)
+    inside = (waves["time"] >= begin) & (waves["time"] <= end)
+    if not inside.any():
+        raise MeasureError("no sample inside the clock stop")
+    lowest = min(float(signal(waves, line)[inside].min()) for line in MATCH_LINES)
+    highest = max(float(signal(waves, line)[inside].max()) for line in MATCH_LINES)
+    return lowest, highest
 
 
 def measure(name, waves, vdd):
-    placed, _, _ = program.PROGRAMS[name]()
+    placed, _, stored = program.PROGRAMS[name]()
     notes = []
-    figures = {"wrong_flags": flag_errors(waves, vdd, placed, notes)}
+    wrong = flag_errors(waves, vdd, placed, notes)
+    figures = {}
     if name == "array":
-        energies = [search_energy(waves, vdd, item) for item in placed
-                    if item["kind"] == "search" and item["label"].startswith("random")]
-        if not energies:
-            raise MeasureError("no random search")
-        figures["energy_pj"] = sum(energies) / len(energies) * 1e12
-        figures["energy_max_pj"] = max(energies) * 1e12
+        flipped = flipped_cells(waves, vdd, stored, notes)
+        figures["flipped_cells"] = flipped
+        figures["wrong_flags"] = wrong + flipped
+        figures.update(energy_figures([search_energy(waves, vdd, item) for item in placed
+                                       if item["kind"] == "search" and item["label"].startswith("random")]))
     else:
-        figures["current_ua"] = standby_current(waves, placed) * 1e6
+        figures["wrong_flags"] = wrong
+        currents = standby_current(waves, placed)
+        for rail in RAILS:
+            figures[f"current_{rail}_ua"] = currents[rail] * 1e6
+        figures["current_ua"] = sum(currents.values()) * 1e6
+        figures["ml_min_v"], figures["ml_max_v"] = match_line_range(waves, placed)
     return figures, notes
 
 

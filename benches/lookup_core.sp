@@ -6,7 +6,7 @@
 + code0 code1 code2 code3
 + match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 rflag
 
-xperiphery vdd vss rst req we
+xperiphery vdd vdd vdd vdd vdd vdd vss rst req we
 + key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + code0 code1 code2 code3

@@ -6,12 +6,18 @@ towline-cam standby bench: full array, data held, clock stopped after a few sear
 
 .include $ROOT/benches/harness.sp
 
-* supplies, core apart so its current can be read
+* supplies, the kit buffers apart and one for each block group of the core
 vdd vdd 0 {vdd}
-vcore vdd_core 0 {vdd}
+vrail_array vdd_array 0 {vdd}
+vrail_esl vdd_esl 0 {vdd}
+vrail_nsl vdd_nsl 0 {vdd}
+vrail_write vdd_write 0 {vdd}
+vrail_ctrl vdd_ctrl 0 {vdd}
+vrail_timing vdd_timing 0 {vdd}
+vrail_flag vdd_flag 0 {vdd}
 
 * macro
-xcore vdd_core 0 rst req we
+xcore vdd_array vdd_esl vdd_nsl vdd_write vdd_ctrl vdd_timing vdd_flag 0 rst req we
 + key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + code0 code1 code2 code3
@@ -92,11 +98,14 @@ set num_threads=1
 save v(clk) v(req) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3)
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 save v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-save v(rflag) v(xcore.xperiphery.stb) vcore#branch
+save v(rflag) v(xcore.xperiphery.stb)
+save vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch
+save v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8)
+save v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml)
 tran 100p $&tstop uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata standby.dat v(clk) v(req) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(rflag) v(xcore.xperiphery.stb) vcore#branch
+wrdata standby.dat v(clk) v(req) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(rflag) v(xcore.xperiphery.stb) vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8) v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml)
 .endc
 .end

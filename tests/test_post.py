@@ -36,28 +36,157 @@ def test_no_crossing_gives_no_margin():
     assert strobe_margin(time, held, edge(time, 2e-9), VDD, 1e-9, 8e-9) is None
 
 
-def waves_with_supply(current):
-    time = np.linspace(0, 40e-9, 40001)
-    return {"time": time, "vcore#branch": current(time)}
+def waves_with_rails(currents, time=None):
+    """Branch currents of the seven block-group sources, zero where a rail is not given."""
+    time = np.linspace(0, 40e-9, 40001) if time is None else time
+    waves = {"time": time}
+    for rail in array_post.RAILS:
+        waves[f"vrail_{rail}#branch"] = currents[rail](time) if rail in currents else np.zeros_like(time)
+    return waves
 
 
-def test_search_energy_from_the_supply_current():
-    # 1 mA drawn (negative branch current) for 2 ns of the cycle at 1.8 V is 3.6 pJ
+def window(start, stop, current):
+    return lambda time: np.where((time >= start) & (time < stop), current, 0.0)
+
+
+def test_search_energy_of_each_block_group():
+    # drawn current is a negative branch current: 1 mA for 2 ns and 0.5 mA for 1 ns at 1.8 V
     item = {"cycle": 1}
     start = program.edge_time(1)
-    waves = waves_with_supply(lambda time: np.where((time >= start) & (time < start + 2e-9), -1e-3, 0.0))
-    assert array_post.search_energy(waves, VDD, item) == pytest.approx(3.6e-12, rel=1e-3)
+    waves = waves_with_rails({"nsl": window(start, start + 2e-9, -1e-3),
+                              "timing": window(start + 1e-9, start + 2e-9, -0.5e-3)})
+    energy = array_post.search_energy(waves, VDD, item)
+    assert energy["nsl"] == pytest.approx(3.6e-12, rel=1e-3)
+    assert energy["timing"] == pytest.approx(0.9e-12, rel=1e-3)
+    assert energy["array"] == pytest.approx(0.0, abs=1e-18)
 
 
-def test_standby_current_over_the_clock_stop():
+def test_search_energy_keeps_to_its_own_cycle():
+    # charge in the next cycle is not this search's
+    start = program.edge_time(1)
+    waves = waves_with_rails({"ctrl": window(start + program.PERIOD, start + program.PERIOD + 2e-9, -1e-3)})
+    assert array_post.search_energy(waves, VDD, {"cycle": 1})["ctrl"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_search_energy_needs_every_rail():
+    waves = waves_with_rails({})
+    del waves["vrail_flag#branch"]
+    with pytest.raises(MeasureError):
+        array_post.search_energy(waves, VDD, {"cycle": 1})
+
+
+def energies(array, nsl):
+    values = dict.fromkeys(array_post.RAILS, 0.0)
+    values.update(array=array, nsl=nsl)
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_energy_figures_mean_sum_and_largest(order):
+    searches = [energies(1e-12, 2e-12), energies(0.5e-12, 0.5e-12)][::order]
+    figures = array_post.energy_figures(searches)
+    assert figures["energy_array_pj"] == pytest.approx(0.75)
+    assert figures["energy_nsl_pj"] == pytest.approx(1.25)
+    assert figures["energy_flag_pj"] == pytest.approx(0.0)
+    assert figures["energy_pj"] == pytest.approx(2.0)
+    assert figures["energy_max_pj"] == pytest.approx(3.0)
+
+
+def test_energy_figures_need_a_search():
+    with pytest.raises(MeasureError):
+        array_post.energy_figures([])
+
+
+def test_standby_current_of_each_block_group():
     placed = [{"kind": "stop", "cycle": 0, "cycles": 4}]
-    waves = waves_with_supply(lambda time: np.full_like(time, -0.2e-6))
-    assert array_post.standby_current(waves, placed) == pytest.approx(0.2e-6, rel=1e-6)
+    waves = waves_with_rails({"array": lambda time: np.full_like(time, -0.2e-6),
+                              "write": lambda time: np.full_like(time, -0.05e-6)})
+    currents = array_post.standby_current(waves, placed)
+    assert currents["array"] == pytest.approx(0.2e-6, rel=1e-6)
+    assert currents["write"] == pytest.approx(0.05e-6, rel=1e-6)
+    assert currents["esl"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_standby_current_from_the_last_half_of_the_stop():
+    # a 1 uA tail in the first half of the stop is left out
+    placed = [{"kind": "stop", "cycle": 0, "cycles": 4}]
+    middle = program.edge_time(2)
+    waves = waves_with_rails({"timing": lambda time: np.where(time < middle, -1e-6, -0.1e-6)})
+    assert array_post.standby_current(waves, placed)["timing"] == pytest.approx(0.1e-6, rel=1e-3)
 
 
 def test_standby_needs_a_clock_stop():
     with pytest.raises(MeasureError):
-        array_post.standby_current(waves_with_supply(np.zeros_like), [{"kind": "search", "cycle": 0}])
+        array_post.standby_current(waves_with_rails({}), [{"kind": "search", "cycle": 0}])
+
+
+def match_line_waves(low_line, high_line):
+    time = np.linspace(0, 40e-9, 4001)
+    waves = {"time": time}
+    for line in array_post.MATCH_LINES:
+        waves[f"v({line})"] = np.zeros_like(time)
+    begin = program.edge_time(0)
+    waves[f"v({low_line})"] = np.where(time > begin + 5e-9, -0.3, 0.0)
+    waves[f"v({high_line})"] = np.where(time > begin + 9e-9, 0.02, 0.0)
+    # a line still high from the last search, before the stop begins
+    waves["v(xcore.ml7)"] = np.where(time < begin - 1e-9, VDD, 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("low_line, high_line", [("xcore.ml0", "xcore.rml"), ("xcore.rml", "xcore.ml15")])
+def test_match_line_range_over_the_stop(low_line, high_line):
+    placed = [{"kind": "stop", "cycle": 0, "cycles": 4}]
+    lowest, highest = array_post.match_line_range(match_line_waves(low_line, high_line), placed)
+    assert lowest == pytest.approx(-0.3)
+    assert highest == pytest.approx(0.02)
+
+
+def test_match_line_range_needs_every_line():
+    waves = match_line_waves("xcore.ml0", "xcore.rml")
+    del waves["v(xcore.ml9)"]
+    with pytest.raises(MeasureError):
+        array_post.match_line_range(waves, [{"kind": "stop", "cycle": 0, "cycles": 4}])
+
+
+def cell_waves(stored, flip=None, level=None):
+    time = np.linspace(0, 10e-9, 11)
+    waves = {"time": time}
+    for word in range(program.WORDS):
+        for bit in range(program.BITS):
+            waves[f"v(xcore.xword{word}.xbit{bit}.d)"] = np.full_like(time, VDD * ((stored[word] >> bit) & 1))
+    if flip is not None:
+        word, bit = flip
+        waves[f"v(xcore.xword{word}.xbit{bit}.d)"][-1] = VDD - waves[f"v(xcore.xword{word}.xbit{bit}.d)"][-1] \
+            if level is None else level
+    return waves
+
+
+STORED = {word: (0x9A5C * (word + 1)) & 0xFFFF for word in range(program.WORDS)}
+
+
+def test_no_flipped_cell_when_every_word_holds():
+    assert array_post.flipped_cells(cell_waves(STORED), VDD, STORED, []) == 0
+
+
+@pytest.mark.parametrize("flip", [(0, 0), (15, 15), (7, 3)])
+def test_a_flipped_cell_is_counted(flip):
+    notes = []
+    assert array_post.flipped_cells(cell_waves(STORED, flip), VDD, STORED, notes) == 1
+    assert f"xword{flip[0]}.xbit{flip[1]}.d" in notes[0]
+
+
+def test_a_cell_between_levels_counts_as_flipped():
+    assert array_post.flipped_cells(cell_waves(STORED, (4, 9), level=VDD / 2), VDD, STORED, []) == 1
+
+
+def test_flipped_cells_needs_every_node_and_word():
+    waves = cell_waves(STORED)
+    del waves["v(xcore.xword12.xbit5.d)"]
+    with pytest.raises(MeasureError):
+        array_post.flipped_cells(waves, VDD, STORED, [])
+    partial = {word: value for word, value in STORED.items() if word != 3}
+    with pytest.raises(MeasureError):
+        array_post.flipped_cells(cell_waves(STORED), VDD, partial, [])
 
 
 def test_program_expects_a_hit_only_on_equal_words():
