@@ -14,6 +14,12 @@ SETTLE = 50e-12
 RAILS = ("array", "esl", "nsl", "write", "ctrl", "timing", "flag")
 MATCH_LINES = tuple(f"xcore.ml{word}" for word in range(program.WORDS)) + ("xcore.rml",)
 
+# the supply reaches a floating match line through its precharge device, and through its keeper
+# inverter once the line drifts towards mid-supply
+FLOAT_PATHS = tuple(f"@m.xcore.{row}.{device}.msky130_fd_pr__pfet_01v8[id]"
+                    for row in [f"xword{word}" for word in range(program.WORDS)] + ["xreplica"]
+                    for device in ("xprecharge", "xkeep_inv_p"))
+
 
 def calibration_faults(waves, vdd):
     time = waves["time"]
@@ -90,10 +96,15 @@ def last_stop(placed):
     return program.edge_time(stop["cycle"]), program.edge_time(stop["cycle"] + stop["cycles"]), stop
 
 
+def settled_stop(placed):
+    """The last half of the clock stop, when the current has settled."""
+    _, end, stop = last_stop(placed)
+    return program.edge_time(stop["cycle"] + stop["cycles"] // 2), end
+
+
 def standby_current(waves, placed):
     """Mean current of each block group's supply over the last half of the clock stop."""
-    _, end, stop = last_stop(placed)
-    begin = program.edge_time(stop["cycle"] + stop["cycles"] // 2)
+    begin, end = settled_stop(placed)
     return {rail: rail_charge(waves, rail, begin, end) / (end - begin) for rail in RAILS}
 
 
@@ -106,6 +117,12 @@ def match_line_range(waves, placed):
     lowest = min(float(signal(waves, line)[inside].min()) for line in MATCH_LINES)
     highest = max(float(signal(waves, line)[inside].max()) for line in MATCH_LINES)
     return lowest, highest
+
+
+def match_line_float_current(waves, placed):
+    """Mean current of the supply paths into every match line over the last half of the clock stop."""
+    begin, end = settled_stop(placed)
+    return sum(integral(waves["time"], signal(waves, path), begin, end) for path in FLOAT_PATHS) / (end - begin)
 
 
 def measure(name, waves, vdd):
@@ -126,6 +143,7 @@ def measure(name, waves, vdd):
             figures[f"current_{rail}_ua"] = currents[rail] * 1e6
         figures["current_ua"] = sum(currents.values()) * 1e6
         figures["ml_min_v"], figures["ml_max_v"] = match_line_range(waves, placed)
+        figures["ml_float_ua"] = match_line_float_current(waves, placed) * 1e6
     return figures, notes
 
 

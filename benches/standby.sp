@@ -102,10 +102,19 @@ save v(rflag) v(xcore.xperiphery.stb)
 save vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch
 save v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8)
 save v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml)
+save @m.xcore.xword0.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword0.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xword2.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword2.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xword4.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword4.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xword6.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword6.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xword8.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword8.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xword10.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword10.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xword12.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword12.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xword14.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword14.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xreplica.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xreplica.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
 tran 100p $&tstop uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata standby.dat v(clk) v(req) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(rflag) v(xcore.xperiphery.stb) vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8) v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml)
+wrdata standby.dat v(clk) v(req) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(rflag) v(xcore.xperiphery.stb) vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8) v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml) @m.xcore.xword0.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword0.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword2.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword2.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword4.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword4.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword6.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword6.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword8.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword8.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword10.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword10.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword12.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword12.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword14.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword14.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xreplica.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xreplica.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
 .endc
 .end

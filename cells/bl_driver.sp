@@ -1,7 +1,7 @@
 .subckt bl_driver key we_hold bl blb vdd vss
 
 * key complement
-xinv_p key_b key vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static, minimum drive
+xinv_p key_b key vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static, minimum drive, 0.18 long to cut its idle leakage
 xinv_n key_b key vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static, minimum drive
 
 * bl = not (we_hold and not key), idles high

@@ -29,7 +29,7 @@ xp11 mirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.
 xn11 mirror kick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulls the diode on at enable
 
 * output
-xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ratio to the pmos diode sets the bias current
+xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.25 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; ratio to the pmos diode sets the bias current, 2.2 makes up for the drop across the stage footer
 xn12 bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nmos diode, same length as the starved devices
 xn13 bias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps bias when disabled
 

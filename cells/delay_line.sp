@@ -3,14 +3,14 @@
 * stages
 xp1a slow1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp1b foot1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn1a foot1 start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn1a foot1 start stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn1b slow1 bias foot1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xp1c tap1 slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn1c tap1 slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
 
 xp2a slow2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp2b foot2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn2a foot2 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn2a foot2 tap1 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn2b slow2 bias foot2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr2 slow2 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp2c tap2 slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -18,7 +18,7 @@ xn2c tap2 slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp3a slow3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp3b foot3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn3a foot3 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn3a foot3 tap2 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn3b slow3 bias foot3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr3 slow3 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp3c tap3 slow3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -26,7 +26,7 @@ xn3c tap3 slow3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp4a slow4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp4b foot4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn4a foot4 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn4a foot4 tap3 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn4b slow4 bias foot4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr4 slow4 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp4c tap4 slow4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -34,7 +34,7 @@ xn4c tap4 slow4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp5a slow5 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp5b foot5 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn5a foot5 tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn5a foot5 tap4 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn5b slow5 bias foot5 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr5 slow5 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp5c tap5 slow5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -42,7 +42,7 @@ xn5c tap5 slow5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp6a slow6 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp6b foot6 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn6a foot6 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn6a foot6 tap5 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn6b slow6 bias foot6 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr6 slow6 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp6c tap6 slow6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -50,7 +50,7 @@ xn6c tap6 slow6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp7a slow7 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp7b foot7 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn7a foot7 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn7a foot7 tap6 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn7b slow7 bias foot7 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr7 slow7 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp7c tap7 slow7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -58,7 +58,7 @@ xn7c tap7 slow7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp8a slow8 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp8b foot8 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn8a foot8 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn8a foot8 tap7 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn8b slow8 bias foot8 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr8 slow8 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp8c tap8 slow8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -66,7 +66,7 @@ xn8c tap8 slow8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp9a slow9 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp9b foot9 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn9a foot9 tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn9a foot9 tap8 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn9b slow9 bias foot9 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr9 slow9 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp9c tap9 slow9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -74,7 +74,7 @@ xn9c tap9 slow9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xp10a slow10 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp10b foot10 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn10a foot10 tap9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn10a foot10 tap9 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn10b slow10 bias foot10 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr10 slow10 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp10c tap10 slow10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -82,7 +82,7 @@ xn10c tap10 slow10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 xp11a slow11 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp11b foot11 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn11a foot11 tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn11a foot11 tap10 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn11b slow11 bias foot11 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr11 slow11 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp11c tap11 slow11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -90,7 +90,7 @@ xn11c tap11 slow11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 xp12a slow12 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp12b foot12 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn12a foot12 tap11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn12a foot12 tap11 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn12b slow12 bias foot12 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr12 slow12 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp12c tap12 slow12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -98,7 +98,7 @@ xn12c tap12 slow12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 xp13a slow13 tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp13b foot13 tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn13a foot13 tap12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn13a foot13 tap12 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn13b slow13 bias foot13 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr13 slow13 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp13c tap13 slow13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -106,7 +106,7 @@ xn13c tap13 slow13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 xp14a slow14 tap13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp14b foot14 tap13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn14a foot14 tap13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn14a foot14 tap13 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn14b slow14 bias foot14 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr14 slow14 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp14c tap14 slow14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
@@ -114,11 +114,14 @@ xn14c tap14 slow14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 xp15a slow15 tap14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved reset, on when idle so short is fine
 xp15b foot15 tap14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; foot to vdd when idle
-xn15a foot15 tap14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits at vss
+xn15a foot15 tap14 stage_sink vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide so the foot sits near vss
 xn15b slow15 bias foot15 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; starved, mirrors the bias diode
 xr15 slow15 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears the stage as soon as start falls, so no wave is left in the line
 xp15c tap15 slow15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unstarved inverter
 xn15c tap15 slow15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved inverter
+
+* stage footer
+xsink stage_sink start vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; cuts every starved pull-down when start falls, so the parallel reset fights none of them
 
 * last tap load
 xp16a vdd tap15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same load as a stage input
@@ -276,9 +279,9 @@ xn114 branch15 tap15 sink1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 a
 xn115 sink1 start vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 ; footer, releases the node as soon as start falls
 
 * output
-xp116 out wide0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver
+xp116 out wide0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver, 0.16 long cuts its idle leakage fourfold at ff
 xn116 out_stack0 wide0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset only
-xp117 out wide1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver
+xp117 out wide1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the strobe driver, 0.16 long cuts its idle leakage fourfold at ff
 xn117 out wide1 out_stack0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset only
 
 .ends

@@ -148,6 +148,21 @@ def test_match_line_range_needs_every_line():
         array_post.match_line_range(waves, [{"kind": "stop", "cycle": 0, "cycles": 4}])
 
 
+def test_float_current_sums_every_path_over_the_stop():
+    # 0.1 uA into one line and 0.4 uA through another line's keeper inverter, late in the stop
+    placed = [{"kind": "stop", "cycle": 0, "cycles": 4}]
+    time = np.linspace(0, 40e-9, 4001)
+    waves = {"time": time}
+    for path in array_post.FLOAT_PATHS:
+        waves[path] = np.zeros_like(time)
+    waves[array_post.FLOAT_PATHS[0]] = np.full_like(time, 0.1e-6)
+    waves[array_post.FLOAT_PATHS[-1]] = np.where(time > program.edge_time(2) - 1e-9, 0.4e-6, 5e-6)
+    assert array_post.match_line_float_current(waves, placed) == pytest.approx(0.5e-6, rel=1e-3)
+    del waves[array_post.FLOAT_PATHS[5]]
+    with pytest.raises(MeasureError):
+        array_post.match_line_float_current(waves, placed)
+
+
 def cell_waves(stored, flip=None, level=None):
     time = np.linspace(0, 10e-9, 11)
     waves = {"time": time}
