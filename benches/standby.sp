@@ -102,6 +102,7 @@ save v(rflag) v(xcore.xperiphery.stb)
 save vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch
 save v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8)
 save v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml)
+* supply paths into the match lines
 save @m.xcore.xword0.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword0.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xword2.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword2.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xword4.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword4.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
