@@ -9,10 +9,10 @@
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ pre_b
++ pre_b active
 
 * sequencing
-xctrl rst req done we dis pre_b nsl_en delay_start bias_en we_hold vdd_ctrl vss ctrl
+xctrl rst req done we dis pre_b nsl_en delay_start bias_en active we_hold vdd_ctrl vss ctrl
 xbias bias_en rst bias vdd_timing vss delay_bias
 xdelay delay_start code0 code1 code2 code3 bias tap vdd_timing vss delay_line
 xstrobe tap stb done vdd_timing vss strobe_driver
@@ -23,6 +23,7 @@ cw_pre pre_b vss 7f
 cw_stb stb vss 7f
 cw_nsl nsl_en vss 7f
 cw_start delay_start vss 2f
+cw_active active vss 7f
 cw_hold we_hold vss 8f
 cw_bias bias vss 3f
 

@@ -1,4 +1,4 @@
-.subckt ctrl rst req done we dis pre_b nsl_en delay_start bias_en we_hold vdd vss
+.subckt ctrl rst req done we dis pre_b nsl_en delay_start bias_en active we_hold vdd vss
 
 * input buffers
 xreq_in_p req_b req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
@@ -25,7 +25,7 @@ xdis_rst_na dis_and dis_n dis_rst_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad
 xdis_rst_nb dis_rst_s rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rst holds the discharge on
 xdis_mid_p dis_mid_b dis_and vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
 xdis_mid_n dis_mid_b dis_and vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xdis_out_p dis dis_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 17 discharge gates, 17 latch inputs and 70 um of wire
+xdis_out_p dis dis_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.2 ps=10.2 ; 17 discharge gates, 17 latch inputs and 70 um of wire, 0.18 long to cut idle leakage at ff
 xdis_out_n dis dis_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 17 discharge gates, 17 latch inputs and 70 um of wire
 
 * precharge window, after the discharge has ended
@@ -51,7 +51,7 @@ xpre_gate_pc pre_n rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xpre_gate_na pre_n pre_go pre_gate_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
 xpre_gate_nb pre_gate_s1 pre_end_b pre_gate_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
 xpre_gate_nc pre_gate_s2 rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
-xpre_mid_p pre_mid_b pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
+xpre_mid_p pre_mid_b pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; taper to the output stage, 0.18 long to cut idle leakage at ff
 xpre_mid_n pre_mid_b pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
 xpre_out_p pre_b pre_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 17 precharge gates and 70 um of wire
 xpre_out_n pre_b pre_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; falling edge opens the precharge window
@@ -89,7 +89,7 @@ xlatch_qb_na q_b reset_b latch_qb_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad
 xlatch_qb_nb latch_qb_s q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
 xnsl_mid_p nsl_mid_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
 xnsl_mid_n nsl_mid_b q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xnsl_out_p nsl_en nsl_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 26 nand inputs and 50 um of wire
+xnsl_out_p nsl_en nsl_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.2 ps=10.2 ; 26 nand inputs and 50 um of wire, 0.18 long to cut idle leakage at ff
 xnsl_out_n nsl_en nsl_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 26 nand inputs and 50 um of wire
 
 * search in flight, set by the discharge pulse and cleared by done or rst
@@ -114,15 +114,15 @@ xstart_pc start_ps q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xstart_na start_n armed start_ns vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; timed edge through two devices
 xstart_nb start_ns early vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; timed edge through two devices
 xstart_nc start_ns q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; holds the start once the request falls
-xstart_out_p delay_start start_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage, reset and mux inputs of the delay line
+xstart_out_p delay_start start_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.2 ps=10.2 ; stage, reset and mux inputs of the delay line, 0.18 long to cut idle leakage at ff
 xstart_out_n delay_start start_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage, reset and mux inputs of the delay line
 
-* bias on from the request until the latch clears
-xbias_or_pa bias_n go bias_or_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-xbias_or_pb bias_or_s q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-xbias_or_na bias_n go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xbias_or_nb bias_n q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xbias_out_p bias_en bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; one bias block
+* bias and the row clamps follow the search in flight
+xbias_in_p bias_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; drives two output stages
+xbias_in_n bias_n armed vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drives two output stages
+xactive_p active bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; 17 clamp nand inputs and 70 um of wire, 0.18 long to cut idle leakage at ff
+xactive_n active bias_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 17 clamp nand inputs and 70 um of wire
+xbias_out_p bias_en bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one bias block, 0.18 long to cut idle leakage at ff
 xbias_out_n bias_en bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one bias block
 
 * bit-line hold, a copy of we delayed past the far word-line fall
@@ -146,7 +146,7 @@ xhold_mid_p hold_mid_b hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xhold_mid_n hold_mid_b hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; taper to the output stage
 xhold_mid2_p hold_mid_c hold_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
 xhold_mid2_n hold_mid_c hold_mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xhold_out_p we_hold hold_mid_c vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 32 bit-line driver gates and 60 um of wire
+xhold_out_p we_hold hold_mid_c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 32 bit-line driver gates and 60 um of wire, 0.18 long to cut idle leakage at ff
 xhold_out_n we_hold hold_mid_c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 32 bit-line driver gates and 60 um of wire
 
 .ends ctrl

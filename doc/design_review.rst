@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 1
      - Two searches back to back. If the bias and ``nsl_en`` drop together at the strobe, the starved stages cannot pass the falling edge and ``stb`` stays high, so the next search sets every energized flag during precharge and calibration ends in ``cal_fail``. In standby the stranded stage floats.
      - serious
-     - ``stb`` is a fixed-width pulse from ``strobe_driver``. Each delay stage is starved only on its active edge and returns to idle through unstarved devices whenever ``nsl_en`` is low, so the bias may drop at any time after the strobe.
+     - ``stb`` is a fixed-width pulse from ``strobe_driver``. Each delay stage is starved only on its active edge and returns to idle through unstarved devices whenever the delay-line start is low, so the bias may drop at any time after the strobe.
      - Lookup bench: ``stb`` and all 30 stage nodes are checked idle just before every request (``idle_faults``, counted in ``wrong_flags``). Calibration pairs run back to back. Standby is measured after searches.
    * - 2
      - Margin at ff, 1.98 V, 85 C. With an 80 ps step, latch resolution and a lighter replica match line, two steps leave less than 150 ps, and a register that ends on the last too-early code gives only one to two steps. A poly-resistor bias compounds its own corner with the devices'.
@@ -103,10 +103,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The delay line starts two stages before the end of the precharge timer (case 24), so code 0 strobes several steps before the replica crosses and calibration probes a real boundary.
      - ``replica_code`` and ``replica_code_mismatch``: R from 1 to 12 at every corner and sample, printed as ``replica_code``.
    * - 19
-     - A match line whose energizer bits matched floats after its search, and the falling NOR search lines couple it below ground.
+     - A match line whose energizer bits matched floats after its search, and the falling NOR search lines couple it 0.22 to 0.35 V below ground.
      - minor
-     - See the design notes.
-     - Standby bench prints the lowest and highest match-line voltage over the clock stop.
+     - The float is not harmless: the precharge pmos leaks the line up until its keeper switches (740 ns into a clock stop at ff). Every row's clamp is driven by NAND(``en``, ``active``), and ``active`` is high only while a search is in flight, so every match line is held at ground between searches.
+     - Standby bench prints the lowest and highest match-line voltage over the clock stop (``ml_min_v``, ``ml_max_v``) and the current of the array rail.
    * - 20
      - The full-array bench, the only one with all 256 cells as transistors, had no flipped-cell check.
      - minor

@@ -77,3 +77,19 @@ With the 0.35 um data device, one of the ten mismatch samples at ss, 1.62 V and 
 ## Calibration boundary at R = 1
 
 With the delay line started at the end of the precharge window, calibration ended with R = 1 at ss, sf and fs. Code 0 strobed more than two steps before the replica crossed, but the flag latch reads a falling match line as a miss while it is still at 0.75 to 0.9 vdd, because the line keeps falling while the latch resolves. The boundary therefore lies 60 to 170 ps ahead of the half-supply crossing, depending on the corner. The start was moved two stages earlier in the precharge timer (`pre_t3`), and R is now 3 or 4 at every corner.
+
+## Delay-line reset fought the starved pull-downs
+
+When the start fell, each set stage's reset pmos pulled its slow node up while the starved nmos, still biased and with its foot device still on, pulled it down. The reset took 0.51 of the line's 0.66 pJ per search at tt. The foot devices of all fifteen stages now return through one 4.2 um footer gated by the start, which cuts the reset to 0.28 pJ. The footer lengthened the steps by about 2.5 %, and a 2.2 um bias mirror restores them (106.8 to 112.3 ps at ff, 220.1 to 228.0 ps at ss, delay-line block bench).
+
+## Minimum-length pmos leaks at the fast corner
+
+The standby current at ff, 1.98 V and 85 C was 8.0 uA. An off pmos of 0.15 um length leaks 57 nA per um of width there, against 1.45 nA at 0.18 um and 0.05 nA for an nmos, so the off pull-ups of the idle drivers set the current. The idle-off pull-ups of the search-line, word-line and bit-line drivers, the flag latches, the output stages of `ctrl` and the energizer search-line drivers are now 0.18 um long and 1.2 times as wide. The stb and tap-mux pull-ups stay at 0.16 um, because at 0.18 um code 0 strobed 35 ps later at ss.
+
+## Floating match lines drifted up
+
+A match line discharged in a search was left floating once the search lines fell, and the falling lines coupled it to -0.22 to -0.35 V. It did not stay there: the precharge pmos, whose source `en` sits at vdd in every row whose energizer bits match the key, leaked it up. At ff it crossed 0.5 V 327 ns into a clock stop and switched its keeper at about 740 ns, and a lone row drew up to 23 uA through its keeper inverter on the way. The clamp of every row is now driven by NAND(`en`, `active`), where `active` follows the `armed` latch of `ctrl`, so every match line is held at ground from the end of one search to the discharge pulse of the next. The standby bench now reads every match line within 0.2 mV of ground over the clock stop.
+
+## Bias on for the whole request
+
+`bias_en` was `go` or the `nsl_en` latch, so the delay-line bias (about 90 uA) stayed on for the whole high phase of `req`, 4 ns, although the strobe is done after 2.5 ns at tt. It now follows `armed`, from the discharge pulse to `done`, which saves about a third of the bias energy.
