@@ -38,8 +38,9 @@ crossings: all
 	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_1v62 $(CONFIG) lookup --corner ff --at vdd=1.62 > $(CROSSINGS)/lookup_ff_1v62.log 2>&1 & \
 	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_0c $(CONFIG) lookup --corner ff --at temp=0 > $(CROSSINGS)/lookup_ff_0c.log 2>&1 & \
 	$(SIGNOFF) sim --out $(CROSSINGS)/standby_ff_1v62 $(CONFIG) standby --corner ff --at vdd=1.62 > $(CROSSINGS)/standby_ff_1v62.log 2>&1 & \
-	$(SIGNOFF) sim -j 3 --out $(CROSSINGS)/delay_line benches/blocks.toml delay_line --corner ss,ff --at temp=0,85 --at vdd=1.62,1.98 > $(CROSSINGS)/delay_line.log 2>&1 & \
 	wait
+	# a delay-line run holds 4.4 GB, so these follow the others, two at a time
+	$(SIGNOFF) sim -j 2 --out $(CROSSINGS)/delay_line benches/blocks.toml delay_line --corner ss,ff --at temp=0,85 --at vdd=1.62,1.98 > $(CROSSINGS)/delay_line.log 2>&1
 	cat $(CROSSINGS)/*.log
 
 drift: all

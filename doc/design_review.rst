@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 17
      - The replica led the slowest real single miss by 55 to 136 ps, because its stack nodes started each search empty while a word that has just hit keeps them at vdd - Vt. A fixed lag device could not cover the spread.
      - serious
-     - Each replica stack node of bits 3 to 14 is charged from vdd through an nmos during precharge, as an exact hit leaves it, so the replica tracks word 15 within 5 ps. The lag comes from a 0.45 um data device in the replica's bit-15 stacks, with no ceiling of its own.
+     - Each replica stack node of bits 3 to 14 is charged from vdd through an nmos during precharge, as an exact hit leaves it, so the replica tracks word 15 within 5 ps. The lag comes from a 0.48 um data device in the replica's bit-15 stacks, with no ceiling of its own.
      - ``replica_lag`` (at least 30 ps at every corner) and ``replica_lag_mismatch`` (above 0 ps in every sample at ss, 85 C), printed by the lookup and mismatch benches as ``replica_lag_ps``.
    * - 18
      - Calibration never left code 3. R ended at 0 at every corner and sample, because code 0 strobed only 45 to 75 ps before the replica crossed, and a replica a little faster would read a miss at code 0 unseen.
@@ -120,13 +120,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 22
      - Supply drift. The code is set once after reset, so a die calibrated at one end of the supply range and run at the other keeps its strobe while the match line moves.
      - serious
-     - The delay bias is referenced to an nmos with its gate at vdd. Drift decks calibrate at one supply extreme and search at the other, both ways.
-     - ``drift_down`` and ``drift_up`` rows at ff (no wrong flag, margin at least 150 ps). Temperature drift is the recorded make target ``drift-temperature``.
+     - The delay bias is referenced to an nmos with its gate at vdd, so the step follows the match line, though more steeply: a rise in supply after calibration costs about one step of margin, and a fall adds about one. The replica lag and the two added codes cover the step lost.
+     - ``drift_down`` and ``drift_up`` decks run at all five corners, with rows at ff, the corner with the smallest margin after a supply rise (no wrong flag, margin at least 150 ps). Temperature drift is the make target ``drift-temperature``, run at ss and ff with results in the README.
    * - 23
      - Latency at ss with the replica lagging. ``req`` to ``nsl_en`` took 2.42 ns at ss against 1.7 ns in the budget.
      - minor
      - The discharge pulse is set by three 0.3 um stages instead of 0.45 um ones, now that ``en`` settles early, and the falling edge of ``pre_b`` is driven harder.
-     - ``latency`` at every corner. ``req`` to ``nsl_en`` is 2.21 ns at ss, and the latency 3.49 ns.
+     - ``latency`` at every corner. ``req`` to ``nsl_en`` is 2.21 ns at ss, and the latency 3.54 ns.
    * - 24
      - Starting the delay line ahead of ``nsl_en``. A start gated by the end of the precharge window alone falls when ``req`` falls, which at ss comes before the strobe of the highest codes, and a start that fell with ``done`` while the window was still open would fire again. The flag latch also reads a falling match line as a miss while it is still at 0.75 to 0.9 vdd, so a start at the end of the window left R at 1 at ss, sf and fs.
      - serious

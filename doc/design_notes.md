@@ -72,7 +72,11 @@ Three ways of adding the lag were tried in the row-pair deck. A longer search de
 
 ## Replica lag below zero in a mismatch sample
 
-With the 0.35 um data device, one of the ten mismatch samples at ss, 1.62 V and 85 C had the replica 15 ps ahead of word 15, and the lag spread from -15 to 228 ps. The kit gives a minimum nmos (0.42/0.15 um) a threshold sigma of about 55 mV, so word 15's bit-15 crossing alone has a sigma of about 45 ps at that corner (499 to 667 ps after `nsl_en` over the samples), and the lag a sigma of about 65 ps. Splitting the replica's path into two or four parallel stacks cut the lag sigma only from 50 to 40 ps in thirty row-pair samples, because word 15's own spread dominates, and it lost the tracking over the corners. The data device is now 0.45 um long, which puts the mean lag at about three sigma at that corner (74 to 261 ps in thirty row-pair samples).
+With the 0.35 um data device, one of the ten mismatch samples at ss, 1.62 V and 85 C had the replica 15 ps ahead of word 15, and the lag spread from -15 to 228 ps. The kit gives a minimum nmos (0.42/0.15 um) a threshold sigma of about 55 mV, so word 15's bit-15 crossing alone has a sigma of about 45 ps at that corner (499 to 667 ps after `nsl_en` over the samples), and the lag a sigma of about 65 ps. Splitting the replica's path into two or four parallel stacks cut the lag sigma only from 50 to 40 ps in thirty row-pair samples, because word 15's own spread dominates, and it lost the tracking over the corners. The data device was then made 0.45 um long, which put the mean lag at about three sigma at that corner (74 to 261 ps in thirty row-pair samples).
+
+## Margin after a supply rise short at fs
+
+With 0.45 um data devices in the replica's bit-15 stacks, the `drift_up` deck at fs (calibrated at 1.62 V, searched at 1.98 V) gave a strobe margin of 148 ps. The step of the delay line grows faster than the match-line discharge time as the supply falls, so a code found at 1.62 V strobes about one step earlier, relative to the crossing, at 1.98 V. At fs calibration had ended at R = 3 and code 6. The data devices are now 0.48 um long, which moves the replica 12 to 28 ps later at the five corners (lookup bench). R is 4 at fs, and the margin after a supply rise is 159 to 280 ps at the five corners, lowest at ff (drift decks, schematic).
 
 ## Calibration boundary at R = 1
 
@@ -93,3 +97,7 @@ A match line discharged in a search was left floating once the search lines fell
 ## Bias on for the whole request
 
 `bias_en` was `go` or the `nsl_en` latch, so the delay-line bias (about 90 uA) stayed on for the whole high phase of `req`, 4 ns, although the strobe is done after 2.5 ns at tt. It now follows `armed`, from the discharge pulse to `done`, which saves about a third of the bias energy.
+
+## Delay step under the plan's floor at a crossing
+
+At ff, 1.98 V and 0 C, a crossing of the ranges outside the locked corners, the shortest step of the delay line is 99.1 ps against the plan's floor of 100 ps (delay-line block bench, `make crossings`). It is the step from code 7 to code 8, where the tap mux changes from one precharged half to the other, and it is 3 % under the mean step. The longest step, at ss, 1.62 V and 0 C, is 228.0 ps, 2.30 times the shortest, so a change of the bias current alone would move one end out as it brought the other in. The step grows 1.48 to 1.64 times from 1.98 to 1.62 V, more than the match line does, and a bias with less gain from the supply is the fix. It is not made yet. The lookup bench at the same crossing meets every row, with a strobe margin of 255 ps.
