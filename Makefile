@@ -30,18 +30,20 @@ blocks: all
 	$(SIGNOFF) sim benches/blocks.toml delay_line --corner tt
 
 # the corners' crossings of the ranges, outside CI; results in doc/crossings.md
+# a delay-line run holds 4.4 GB, so those follow the others, two at a time, and any failed run fails the target
 CROSSINGS := build/crossings
 
 crossings: all
 	rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
-	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ss_85c $(CONFIG) lookup --corner ss --at temp=85 > $(CROSSINGS)/lookup_ss_85c.log 2>&1 & \
-	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_1v62 $(CONFIG) lookup --corner ff --at vdd=1.62 > $(CROSSINGS)/lookup_ff_1v62.log 2>&1 & \
-	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_0c $(CONFIG) lookup --corner ff --at temp=0 > $(CROSSINGS)/lookup_ff_0c.log 2>&1 & \
-	$(SIGNOFF) sim --out $(CROSSINGS)/standby_ff_1v62 $(CONFIG) standby --corner ff --at vdd=1.62 > $(CROSSINGS)/standby_ff_1v62.log 2>&1 & \
-	wait
-	# a delay-line run holds 4.4 GB, so these follow the others, two at a time
-	$(SIGNOFF) sim -j 2 --out $(CROSSINGS)/delay_line benches/blocks.toml delay_line --corner ss,ff --at temp=0,85 --at vdd=1.62,1.98 > $(CROSSINGS)/delay_line.log 2>&1
-	cat $(CROSSINGS)/*.log
+	status=0; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ss_85c $(CONFIG) lookup --corner ss --at temp=85 > $(CROSSINGS)/lookup_ss_85c.log 2>&1 & p1=$$!; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_1v62 $(CONFIG) lookup --corner ff --at vdd=1.62 > $(CROSSINGS)/lookup_ff_1v62.log 2>&1 & p2=$$!; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_0c $(CONFIG) lookup --corner ff --at temp=0 > $(CROSSINGS)/lookup_ff_0c.log 2>&1 & p3=$$!; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/standby_ff_1v62 $(CONFIG) standby --corner ff --at vdd=1.62 > $(CROSSINGS)/standby_ff_1v62.log 2>&1 & p4=$$!; \
+	for pid in $$p1 $$p2 $$p3 $$p4; do wait $$pid || status=1; done; \
+	$(SIGNOFF) sim -j 2 --out $(CROSSINGS)/delay_line benches/blocks.toml delay_line --corner ss,ff --at temp=0,85 --at vdd=1.62,1.98 > $(CROSSINGS)/delay_line.log 2>&1 || status=1; \
+	cat $(CROSSINGS)/*.log; \
+	exit $$status
 
 drift: all
 	$(SIGNOFF) sim -j 2 $(CONFIG) drift_down drift_up

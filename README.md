@@ -29,7 +29,7 @@ Every phase of a search is timed from the rising edge of `req` by `ctrl`. A disc
 
 The delay line starts two stages before the end of the precharge timer (`delay_start`), so that code 0 strobes several steps before the replica crosses half supply, and the code that calibration finds lies inside the line. A latch `armed`, set by the discharge pulse and cleared by `done` or `rst`, gates the start, enables the delay-line bias, and drives `active`. Between searches `active` is low, and the clamp of every row holds its match line at ground.
 
-The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, so it crosses half supply 86 to 230 ps after the slowest real single miss at the five corners. Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
+The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, so it crosses half supply 86 to 230 ps after the slowest real single miss at the five corners (lookup bench, schematic). Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
 
 ## Results
 
@@ -58,11 +58,11 @@ Lookup bench at every corner (schematic):
 | sf | 1.62 V, 0 C | 0 | 0 | 3 | 6 | 86 ps | 415 ps | 824 ps | 3.14 ns |
 | fs | 1.62 V, 85 C | 0 | 0 | 4 | 7 | 230 ps | 482 ps | 666 ps | 3.14 ns |
 
-The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated) gave no wrong flag and no flipped cell in any sample, with R of 3 or 4, replica lags from 100 to 331 ps, strobe margins from 342 to 586 ps and latencies from 3.54 to 3.79 ns, from `signoff sim signoff/towline_cam.toml mismatch` (schematic). A minimum nmos has a threshold sigma of about 55 mV in this kit, so the slowest single-miss crossing alone spreads by a sigma of 57 ps over the samples. The mean replica lag over the samples, 188 ps, is 2.8 times its sigma of 66 ps.
+The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated) gave no wrong flag and no flipped cell in any sample, with R of 3 or 4, replica lags from 100 to 331 ps, strobe margins from 342 to 586 ps and latencies from 3.54 to 3.79 ns, from `signoff sim signoff/towline_cam.toml mismatch` (schematic). The slowest single-miss crossing alone spreads by a sigma of 57 ps over the samples. The mean replica lag over the samples, 188 ps, is 2.8 times its sigma of 66 ps.
 
-The latency row asks for the extracted word row. Until the word row is drawn, `signoff` judges it on the schematic. `req` to `nsl_en` takes 2.21 ns at ss.
+The latency row asks for the extracted word row. Until the word row is drawn, `signoff` judges it on the schematic. `req` to `nsl_en` takes 2.21 ns at ss (lookup bench, schematic).
 
-The flag latch reads a falling match line as a miss while the line is still at 0.75 to 0.9 vdd, because the line keeps falling while the latch resolves. The boundary that calibration finds therefore lies 60 to 170 ps ahead of the replica's half-supply crossing, and the strobe margin, which the specification measures from the half-supply crossing, lies between two and three steps plus the lag, less that lead.
+The flag latch reads a falling match line as a miss while the line is still well above half supply, because the line keeps falling while the latch resolves. The boundary that calibration finds therefore lies ahead of the replica's half-supply crossing, and the strobe margin, which the specification measures from the half-supply crossing, lies between two and three steps plus the lag, less that lead.
 
 ### Energy by block group
 

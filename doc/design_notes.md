@@ -101,3 +101,7 @@ A match line discharged in a search was left floating once the search lines fell
 ## Delay step under the plan's floor at a crossing
 
 At ff, 1.98 V and 0 C, a crossing of the ranges outside the locked corners, the shortest step of the delay line is 99.1 ps against the plan's floor of 100 ps (delay-line block bench, `make crossings`). It is the step from code 7 to code 8, where the tap mux changes from one precharged half to the other, and it is 3 % under the mean step. The longest step, at ss, 1.62 V and 0 C, is 228.0 ps, 2.30 times the shortest, so a change of the bias current alone would move one end out as it brought the other in. The step grows 1.48 to 1.64 times from 1.98 to 1.62 V, more than the match line does, and a bias with less gain from the supply is the fix. It is not made yet. The lookup bench at the same crossing meets every row, with a strobe margin of 255 ps.
+
+## Delay-line crossings killed for memory
+
+The first `make crossings` started the eight delay-line block runs beside the four lookup and standby runs. A delay-line run holds about 4.4 GB, so seven of the eight were killed by the kernel, and the target still ended without an error because the runs were in the background. The delay-line runs now follow the others, two at a time, and any failed run fails the target.
