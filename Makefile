@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic stimulus lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
+.PHONY: all logic stimulus gds picture lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
 
-all: logic stimulus
+all: logic stimulus gds
 
 logic: build/cam_ctrl.vvp
 
@@ -76,12 +76,37 @@ drift-temperature: all
 	done
 	cat $(TEMPERATURE_RUNS)/summary.log
 
+# the word row's layouts, drawn by a script with klayout.db (PYTHON_EXE must import klayout)
+PYTHON_EXE ?= python3
+GDS := $(foreach cell,xor_cell nor_cell energizer word_row replica_row,build/gds/$(cell).gds)
+
+gds: $(GDS)
+
+$(GDS) &: layout/word_row.py
+	$(PYTHON_EXE) layout/word_row.py build/gds
+
+# the committed picture of the drawn row
+picture: build/gds/word_row.gds
+	$(PYTHON_EXE) layout/render.py build/gds/word_row.gds word_row doc/word_row.png 1400
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# the configurations run side by side; the drawn row's needs two cores and a few minutes
+ROW_JOBS ?= 2
+
 test: deps all
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config; done
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=$(SIGNOFF_JOBS); test $$name = word_row && jobs=$(ROW_JOBS); \
+	  $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -14,12 +14,6 @@ SETTLE = 50e-12
 RAILS = ("array", "esl", "nsl", "write", "ctrl", "timing", "flag")
 MATCH_LINES = tuple(f"xcore.ml{word}" for word in range(program.WORDS)) + ("xcore.rml",)
 
-# the supply reaches a floating match line through its precharge device, and through its keeper
-# inverter once the line drifts towards mid-supply
-FLOAT_PATHS = tuple(f"@m.xcore.{row}.{device}.msky130_fd_pr__pfet_01v8[id]"
-                    for row in [f"xword{word}" for word in range(program.WORDS)] + ["xreplica"]
-                    for device in ("xprecharge", "xkeep_inv_p"))
-
 
 def calibration_faults(waves, vdd):
     time = waves["time"]
@@ -58,7 +52,7 @@ def flipped_cells(waves, vdd, stored, notes):
             raise MeasureError(f"no stored value for word {word}")
         for bit in range(program.BITS):
             expected = (stored[word] >> bit) & 1
-            node = f"xcore.xword{word}.xbit{bit}.d"
+            node = f"xcore.xword{word}.xbit{bit}_d"
             if logic_level(value_at(time, signal(waves, node), time[-1]), vdd) != expected:
                 flipped += 1
                 notes.append(f"{node} does not hold {expected}")
@@ -119,11 +113,6 @@ def match_line_range(waves, placed):
     return lowest, highest
 
 
-def match_line_float_current(waves, placed):
-    """Mean current of the supply paths into every match line over the last half of the clock stop."""
-    begin, end = settled_stop(placed)
-    return sum(integral(waves["time"], signal(waves, path), begin, end) for path in FLOAT_PATHS) / (end - begin)
-
 
 def measure(name, waves, vdd):
     placed, _, stored = program.PROGRAMS[name]()
@@ -143,7 +132,6 @@ def measure(name, waves, vdd):
             figures[f"current_{rail}_ua"] = currents[rail] * 1e6
         figures["current_ua"] = sum(currents.values()) * 1e6
         figures["ml_min_v"], figures["ml_max_v"] = match_line_range(waves, placed)
-        figures["ml_float_ua"] = match_line_float_current(waves, placed) * 1e6
     return figures, notes
 
 

@@ -22,10 +22,10 @@ xcore vdd_core 0 rst req we
 + lookup_core
 
 * word 15 preset, the column cleared
-.ic v(xcore.xword15.xbit0.d)={vcal} v(xcore.xword15.xbit0.db)=0 v(xcore.xword15.xbit1.d)={vcal} v(xcore.xword15.xbit1.db)=0 v(xcore.xword15.xbit2.d)=0 v(xcore.xword15.xbit2.db)={vcal} v(xcore.xword15.xbit3.d)=0 v(xcore.xword15.xbit3.db)={vcal}
-.ic v(xcore.xword15.xbit4.d)=0 v(xcore.xword15.xbit4.db)={vcal} v(xcore.xword15.xbit5.d)={vcal} v(xcore.xword15.xbit5.db)=0 v(xcore.xword15.xbit6.d)=0 v(xcore.xword15.xbit6.db)={vcal} v(xcore.xword15.xbit7.d)={vcal} v(xcore.xword15.xbit7.db)=0
-.ic v(xcore.xword15.xbit8.d)={vcal} v(xcore.xword15.xbit8.db)=0 v(xcore.xword15.xbit9.d)=0 v(xcore.xword15.xbit9.db)={vcal} v(xcore.xword15.xbit10.d)={vcal} v(xcore.xword15.xbit10.db)=0 v(xcore.xword15.xbit11.d)=0 v(xcore.xword15.xbit11.db)={vcal}
-.ic v(xcore.xword15.xbit12.d)={vcal} v(xcore.xword15.xbit12.db)=0 v(xcore.xword15.xbit13.d)={vcal} v(xcore.xword15.xbit13.db)=0 v(xcore.xword15.xbit14.d)=0 v(xcore.xword15.xbit14.db)={vcal} v(xcore.xword15.xbit15.d)={vcal} v(xcore.xword15.xbit15.db)=0
+.ic v(xcore.xword15.xbit0_d)={vcal} v(xcore.xword15.xbit0_db)=0 v(xcore.xword15.xbit1_d)={vcal} v(xcore.xword15.xbit1_db)=0 v(xcore.xword15.xbit2_d)=0 v(xcore.xword15.xbit2_db)={vcal} v(xcore.xword15.xbit3_d)=0 v(xcore.xword15.xbit3_db)={vcal}
+.ic v(xcore.xword15.xbit4_d)=0 v(xcore.xword15.xbit4_db)={vcal} v(xcore.xword15.xbit5_d)={vcal} v(xcore.xword15.xbit5_db)=0 v(xcore.xword15.xbit6_d)=0 v(xcore.xword15.xbit6_db)={vcal} v(xcore.xword15.xbit7_d)={vcal} v(xcore.xword15.xbit7_db)=0
+.ic v(xcore.xword15.xbit8_d)={vcal} v(xcore.xword15.xbit8_db)=0 v(xcore.xword15.xbit9_d)=0 v(xcore.xword15.xbit9_db)={vcal} v(xcore.xword15.xbit10_d)={vcal} v(xcore.xword15.xbit10_db)=0 v(xcore.xword15.xbit11_d)=0 v(xcore.xword15.xbit11_db)={vcal}
+.ic v(xcore.xword15.xbit12_d)={vcal} v(xcore.xword15.xbit12_db)=0 v(xcore.xword15.xbit13_d)={vcal} v(xcore.xword15.xbit13_db)=0 v(xcore.xword15.xbit14_d)=0 v(xcore.xword15.xbit14_db)={vcal} v(xcore.xword15.xbit15_d)={vcal} v(xcore.xword15.xbit15_db)=0
 .ic v(xcore.xcolumn0.d)=0 v(xcore.xcolumn0.db)={vcal} v(xcore.xcolumn1.d)=0 v(xcore.xcolumn1.db)={vcal} v(xcore.xcolumn2.d)=0 v(xcore.xcolumn2.db)={vcal} v(xcore.xcolumn3.d)=0 v(xcore.xcolumn3.db)={vcal}
 .ic v(xcore.xcolumn4.d)=0 v(xcore.xcolumn4.db)={vcal} v(xcore.xcolumn5.d)=0 v(xcore.xcolumn5.db)={vcal} v(xcore.xcolumn6.d)=0 v(xcore.xcolumn6.db)={vcal} v(xcore.xcolumn7.d)=0 v(xcore.xcolumn7.db)={vcal}
 .ic v(xcore.xcolumn8.d)=0 v(xcore.xcolumn8.db)={vcal} v(xcore.xcolumn9.d)=0 v(xcore.xcolumn9.db)={vcal} v(xcore.xcolumn10.d)=0 v(xcore.xcolumn10.db)={vcal} v(xcore.xcolumn11.d)=0 v(xcore.xcolumn11.db)={vcal}
@@ -42,13 +42,13 @@ save v(xcore.xperiphery.dis) v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.x
 save v(xcore.xperiphery.xdelay.slow5) v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12)
 save v(xcore.xperiphery.xdelay.slow13) v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5)
 save v(xcore.xperiphery.xdelay.tap6) v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13)
-save v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0.d) v(xcore.xword15.xbit1.d) v(xcore.xword15.xbit2.d) v(xcore.xword15.xbit3.d) v(xcore.xword15.xbit4.d) v(xcore.xword15.xbit5.d)
-save v(xcore.xword15.xbit6.d) v(xcore.xword15.xbit7.d) v(xcore.xword15.xbit8.d) v(xcore.xword15.xbit9.d) v(xcore.xword15.xbit10.d) v(xcore.xword15.xbit11.d) v(xcore.xword15.xbit12.d) v(xcore.xword15.xbit13.d)
-save v(xcore.xword15.xbit14.d) v(xcore.xword15.xbit15.d)
+save v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0_d) v(xcore.xword15.xbit1_d) v(xcore.xword15.xbit2_d) v(xcore.xword15.xbit3_d) v(xcore.xword15.xbit4_d) v(xcore.xword15.xbit5_d)
+save v(xcore.xword15.xbit6_d) v(xcore.xword15.xbit7_d) v(xcore.xword15.xbit8_d) v(xcore.xword15.xbit9_d) v(xcore.xword15.xbit10_d) v(xcore.xword15.xbit11_d) v(xcore.xword15.xbit12_d) v(xcore.xword15.xbit13_d)
+save v(xcore.xword15.xbit14_d) v(xcore.xword15.xbit15_d)
 tran 100p $&tstop uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata drift_temperature.dat v(vdd) v(clk) v(req) v(rst) v(we) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match15) v(rflag) v(xcore.ml15) v(xcore.rml) v(xcore.xperiphery.stb) v(xcore.xperiphery.dis) v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.xword15.en) v(xcore.xperiphery.xdelay.slow1) v(xcore.xperiphery.xdelay.slow2) v(xcore.xperiphery.xdelay.slow3) v(xcore.xperiphery.xdelay.slow4) v(xcore.xperiphery.xdelay.slow5) v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12) v(xcore.xperiphery.xdelay.slow13) v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5) v(xcore.xperiphery.xdelay.tap6) v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13) v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0.d) v(xcore.xword15.xbit1.d) v(xcore.xword15.xbit2.d) v(xcore.xword15.xbit3.d) v(xcore.xword15.xbit4.d) v(xcore.xword15.xbit5.d) v(xcore.xword15.xbit6.d) v(xcore.xword15.xbit7.d) v(xcore.xword15.xbit8.d) v(xcore.xword15.xbit9.d) v(xcore.xword15.xbit10.d) v(xcore.xword15.xbit11.d) v(xcore.xword15.xbit12.d) v(xcore.xword15.xbit13.d) v(xcore.xword15.xbit14.d) v(xcore.xword15.xbit15.d)
+wrdata drift_temperature.dat v(vdd) v(clk) v(req) v(rst) v(we) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match15) v(rflag) v(xcore.ml15) v(xcore.rml) v(xcore.xperiphery.stb) v(xcore.xperiphery.dis) v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.xword15.en) v(xcore.xperiphery.xdelay.slow1) v(xcore.xperiphery.xdelay.slow2) v(xcore.xperiphery.xdelay.slow3) v(xcore.xperiphery.xdelay.slow4) v(xcore.xperiphery.xdelay.slow5) v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12) v(xcore.xperiphery.xdelay.slow13) v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5) v(xcore.xperiphery.xdelay.tap6) v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13) v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0_d) v(xcore.xword15.xbit1_d) v(xcore.xword15.xbit2_d) v(xcore.xword15.xbit3_d) v(xcore.xword15.xbit4_d) v(xcore.xword15.xbit5_d) v(xcore.xword15.xbit6_d) v(xcore.xword15.xbit7_d) v(xcore.xword15.xbit8_d) v(xcore.xword15.xbit9_d) v(xcore.xword15.xbit10_d) v(xcore.xword15.xbit11_d) v(xcore.xword15.xbit12_d) v(xcore.xword15.xbit13_d) v(xcore.xword15.xbit14_d) v(xcore.xword15.xbit15_d)
 .endc
 .end

@@ -19,10 +19,10 @@ xcore vdd_core 0 rst req we
 + lookup_core
 
 * every cell starts cleared, the program writes word 15 and the column
-.ic v(xcore.xword15.xbit0.d)=0 v(xcore.xword15.xbit0.db)={vdd} v(xcore.xword15.xbit1.d)=0 v(xcore.xword15.xbit1.db)={vdd} v(xcore.xword15.xbit2.d)=0 v(xcore.xword15.xbit2.db)={vdd} v(xcore.xword15.xbit3.d)=0 v(xcore.xword15.xbit3.db)={vdd}
-.ic v(xcore.xword15.xbit4.d)=0 v(xcore.xword15.xbit4.db)={vdd} v(xcore.xword15.xbit5.d)=0 v(xcore.xword15.xbit5.db)={vdd} v(xcore.xword15.xbit6.d)=0 v(xcore.xword15.xbit6.db)={vdd} v(xcore.xword15.xbit7.d)=0 v(xcore.xword15.xbit7.db)={vdd}
-.ic v(xcore.xword15.xbit8.d)=0 v(xcore.xword15.xbit8.db)={vdd} v(xcore.xword15.xbit9.d)=0 v(xcore.xword15.xbit9.db)={vdd} v(xcore.xword15.xbit10.d)=0 v(xcore.xword15.xbit10.db)={vdd} v(xcore.xword15.xbit11.d)=0 v(xcore.xword15.xbit11.db)={vdd}
-.ic v(xcore.xword15.xbit12.d)=0 v(xcore.xword15.xbit12.db)={vdd} v(xcore.xword15.xbit13.d)=0 v(xcore.xword15.xbit13.db)={vdd} v(xcore.xword15.xbit14.d)=0 v(xcore.xword15.xbit14.db)={vdd} v(xcore.xword15.xbit15.d)=0 v(xcore.xword15.xbit15.db)={vdd}
+.ic v(xcore.xword15.xbit0_d)=0 v(xcore.xword15.xbit0_db)={vdd} v(xcore.xword15.xbit1_d)=0 v(xcore.xword15.xbit1_db)={vdd} v(xcore.xword15.xbit2_d)=0 v(xcore.xword15.xbit2_db)={vdd} v(xcore.xword15.xbit3_d)=0 v(xcore.xword15.xbit3_db)={vdd}
+.ic v(xcore.xword15.xbit4_d)=0 v(xcore.xword15.xbit4_db)={vdd} v(xcore.xword15.xbit5_d)=0 v(xcore.xword15.xbit5_db)={vdd} v(xcore.xword15.xbit6_d)=0 v(xcore.xword15.xbit6_db)={vdd} v(xcore.xword15.xbit7_d)=0 v(xcore.xword15.xbit7_db)={vdd}
+.ic v(xcore.xword15.xbit8_d)=0 v(xcore.xword15.xbit8_db)={vdd} v(xcore.xword15.xbit9_d)=0 v(xcore.xword15.xbit9_db)={vdd} v(xcore.xword15.xbit10_d)=0 v(xcore.xword15.xbit10_db)={vdd} v(xcore.xword15.xbit11_d)=0 v(xcore.xword15.xbit11_db)={vdd}
+.ic v(xcore.xword15.xbit12_d)=0 v(xcore.xword15.xbit12_db)={vdd} v(xcore.xword15.xbit13_d)=0 v(xcore.xword15.xbit13_db)={vdd} v(xcore.xword15.xbit14_d)=0 v(xcore.xword15.xbit14_db)={vdd} v(xcore.xword15.xbit15_d)=0 v(xcore.xword15.xbit15_db)={vdd}
 .ic v(xcore.xcolumn0.d)=0 v(xcore.xcolumn0.db)={vdd} v(xcore.xcolumn1.d)=0 v(xcore.xcolumn1.db)={vdd} v(xcore.xcolumn2.d)=0 v(xcore.xcolumn2.db)={vdd} v(xcore.xcolumn3.d)=0 v(xcore.xcolumn3.db)={vdd}
 .ic v(xcore.xcolumn4.d)=0 v(xcore.xcolumn4.db)={vdd} v(xcore.xcolumn5.d)=0 v(xcore.xcolumn5.db)={vdd} v(xcore.xcolumn6.d)=0 v(xcore.xcolumn6.db)={vdd} v(xcore.xcolumn7.d)=0 v(xcore.xcolumn7.db)={vdd}
 .ic v(xcore.xcolumn8.d)=0 v(xcore.xcolumn8.db)={vdd} v(xcore.xcolumn9.d)=0 v(xcore.xcolumn9.db)={vdd} v(xcore.xcolumn10.d)=0 v(xcore.xcolumn10.db)={vdd} v(xcore.xcolumn11.d)=0 v(xcore.xcolumn11.db)={vdd}
@@ -39,14 +39,14 @@ save v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.xword15.en) v(xcore.xperi
 save v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12) v(xcore.xperiphery.xdelay.slow13)
 save v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5) v(xcore.xperiphery.xdelay.tap6)
 save v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13) v(xcore.xperiphery.xdelay.tap14)
-save v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0.d) v(xcore.xword15.xbit1.d) v(xcore.xword15.xbit2.d) v(xcore.xword15.xbit3.d) v(xcore.xword15.xbit4.d) v(xcore.xword15.xbit5.d) v(xcore.xword15.xbit6.d)
-save v(xcore.xword15.xbit7.d) v(xcore.xword15.xbit8.d) v(xcore.xword15.xbit9.d) v(xcore.xword15.xbit10.d) v(xcore.xword15.xbit11.d) v(xcore.xword15.xbit12.d) v(xcore.xword15.xbit13.d) v(xcore.xword15.xbit14.d)
-save v(xcore.xword15.xbit15.d) v(xcore.xcolumn0.d) v(xcore.xcolumn1.d) v(xcore.xcolumn2.d) v(xcore.xcolumn3.d) v(xcore.xcolumn4.d) v(xcore.xcolumn5.d) v(xcore.xcolumn6.d)
+save v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0_d) v(xcore.xword15.xbit1_d) v(xcore.xword15.xbit2_d) v(xcore.xword15.xbit3_d) v(xcore.xword15.xbit4_d) v(xcore.xword15.xbit5_d) v(xcore.xword15.xbit6_d)
+save v(xcore.xword15.xbit7_d) v(xcore.xword15.xbit8_d) v(xcore.xword15.xbit9_d) v(xcore.xword15.xbit10_d) v(xcore.xword15.xbit11_d) v(xcore.xword15.xbit12_d) v(xcore.xword15.xbit13_d) v(xcore.xword15.xbit14_d)
+save v(xcore.xword15.xbit15_d) v(xcore.xcolumn0.d) v(xcore.xcolumn1.d) v(xcore.xcolumn2.d) v(xcore.xcolumn3.d) v(xcore.xcolumn4.d) v(xcore.xcolumn5.d) v(xcore.xcolumn6.d)
 save v(xcore.xcolumn7.d) v(xcore.xcolumn8.d) v(xcore.xcolumn9.d) v(xcore.xcolumn10.d) v(xcore.xcolumn11.d) v(xcore.xcolumn12.d) v(xcore.xcolumn13.d) v(xcore.xcolumn14.d)
 tran 100p $&tstop uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lookup.dat v(clk) v(req) v(rst) v(we) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match15) v(rflag) v(xcore.ml15) v(xcore.rml) v(xcore.xperiphery.stb) v(xcore.xperiphery.dis) v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.xword15.en) v(xcore.xperiphery.xdelay.slow1) v(xcore.xperiphery.xdelay.slow2) v(xcore.xperiphery.xdelay.slow3) v(xcore.xperiphery.xdelay.slow4) v(xcore.xperiphery.xdelay.slow5) v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12) v(xcore.xperiphery.xdelay.slow13) v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5) v(xcore.xperiphery.xdelay.tap6) v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13) v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0.d) v(xcore.xword15.xbit1.d) v(xcore.xword15.xbit2.d) v(xcore.xword15.xbit3.d) v(xcore.xword15.xbit4.d) v(xcore.xword15.xbit5.d) v(xcore.xword15.xbit6.d) v(xcore.xword15.xbit7.d) v(xcore.xword15.xbit8.d) v(xcore.xword15.xbit9.d) v(xcore.xword15.xbit10.d) v(xcore.xword15.xbit11.d) v(xcore.xword15.xbit12.d) v(xcore.xword15.xbit13.d) v(xcore.xword15.xbit14.d) v(xcore.xword15.xbit15.d) v(xcore.xcolumn0.d) v(xcore.xcolumn1.d) v(xcore.xcolumn2.d) v(xcore.xcolumn3.d) v(xcore.xcolumn4.d) v(xcore.xcolumn5.d) v(xcore.xcolumn6.d) v(xcore.xcolumn7.d) v(xcore.xcolumn8.d) v(xcore.xcolumn9.d) v(xcore.xcolumn10.d) v(xcore.xcolumn11.d) v(xcore.xcolumn12.d) v(xcore.xcolumn13.d) v(xcore.xcolumn14.d)
+wrdata lookup.dat v(clk) v(req) v(rst) v(we) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match15) v(rflag) v(xcore.ml15) v(xcore.rml) v(xcore.xperiphery.stb) v(xcore.xperiphery.dis) v(xcore.xperiphery.nsl_en) v(xcore.pre_b) v(xcore.xword15.en) v(xcore.xperiphery.xdelay.slow1) v(xcore.xperiphery.xdelay.slow2) v(xcore.xperiphery.xdelay.slow3) v(xcore.xperiphery.xdelay.slow4) v(xcore.xperiphery.xdelay.slow5) v(xcore.xperiphery.xdelay.slow6) v(xcore.xperiphery.xdelay.slow7) v(xcore.xperiphery.xdelay.slow8) v(xcore.xperiphery.xdelay.slow9) v(xcore.xperiphery.xdelay.slow10) v(xcore.xperiphery.xdelay.slow11) v(xcore.xperiphery.xdelay.slow12) v(xcore.xperiphery.xdelay.slow13) v(xcore.xperiphery.xdelay.slow14) v(xcore.xperiphery.xdelay.slow15) v(xcore.xperiphery.xdelay.tap1) v(xcore.xperiphery.xdelay.tap2) v(xcore.xperiphery.xdelay.tap3) v(xcore.xperiphery.xdelay.tap4) v(xcore.xperiphery.xdelay.tap5) v(xcore.xperiphery.xdelay.tap6) v(xcore.xperiphery.xdelay.tap7) v(xcore.xperiphery.xdelay.tap8) v(xcore.xperiphery.xdelay.tap9) v(xcore.xperiphery.xdelay.tap10) v(xcore.xperiphery.xdelay.tap11) v(xcore.xperiphery.xdelay.tap12) v(xcore.xperiphery.xdelay.tap13) v(xcore.xperiphery.xdelay.tap14) v(xcore.xperiphery.xdelay.tap15) v(xcore.xword15.xbit0_d) v(xcore.xword15.xbit1_d) v(xcore.xword15.xbit2_d) v(xcore.xword15.xbit3_d) v(xcore.xword15.xbit4_d) v(xcore.xword15.xbit5_d) v(xcore.xword15.xbit6_d) v(xcore.xword15.xbit7_d) v(xcore.xword15.xbit8_d) v(xcore.xword15.xbit9_d) v(xcore.xword15.xbit10_d) v(xcore.xword15.xbit11_d) v(xcore.xword15.xbit12_d) v(xcore.xword15.xbit13_d) v(xcore.xword15.xbit14_d) v(xcore.xword15.xbit15_d) v(xcore.xcolumn0.d) v(xcore.xcolumn1.d) v(xcore.xcolumn2.d) v(xcore.xcolumn3.d) v(xcore.xcolumn4.d) v(xcore.xcolumn5.d) v(xcore.xcolumn6.d) v(xcore.xcolumn7.d) v(xcore.xcolumn8.d) v(xcore.xcolumn9.d) v(xcore.xcolumn10.d) v(xcore.xcolumn11.d) v(xcore.xcolumn12.d) v(xcore.xcolumn13.d) v(xcore.xcolumn14.d)
 .endc
 .end

@@ -219,7 +219,7 @@ def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
     # stored cells at the end
     end = time[-1]
     flipped = 0
-    cells = [(f"xcore.xword{word}.xbit{bit}.d", (final[word] >> bit) & 1) for bit in range(program.BITS)]
+    cells = [(f"xcore.xword{word}.xbit{bit}_d", (final[word] >> bit) & 1) for bit in range(program.BITS)]
     if column:
         cells += [(f"xcore.xcolumn{row}.d", (final.get(row, 0) >> 15) & 1) for row in range(15)]
     for node, expected in cells:

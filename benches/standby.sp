@@ -25,70 +25,70 @@ xcore vdd_array vdd_esl vdd_nsl vdd_write vdd_ctrl vdd_timing vdd_flag 0 rst req
 + cam_core
 
 * every word preset
-.ic v(xcore.xword0.xbit0.d)=0 v(xcore.xword0.xbit0.db)={vdd} v(xcore.xword0.xbit1.d)=0 v(xcore.xword0.xbit1.db)={vdd} v(xcore.xword0.xbit2.d)=0 v(xcore.xword0.xbit2.db)={vdd} v(xcore.xword0.xbit3.d)=0 v(xcore.xword0.xbit3.db)={vdd}
-.ic v(xcore.xword0.xbit4.d)=0 v(xcore.xword0.xbit4.db)={vdd} v(xcore.xword0.xbit5.d)=0 v(xcore.xword0.xbit5.db)={vdd} v(xcore.xword0.xbit6.d)=0 v(xcore.xword0.xbit6.db)={vdd} v(xcore.xword0.xbit7.d)=0 v(xcore.xword0.xbit7.db)={vdd}
-.ic v(xcore.xword0.xbit8.d)=0 v(xcore.xword0.xbit8.db)={vdd} v(xcore.xword0.xbit9.d)=0 v(xcore.xword0.xbit9.db)={vdd} v(xcore.xword0.xbit10.d)=0 v(xcore.xword0.xbit10.db)={vdd} v(xcore.xword0.xbit11.d)={vdd} v(xcore.xword0.xbit11.db)=0
-.ic v(xcore.xword0.xbit12.d)={vdd} v(xcore.xword0.xbit12.db)=0 v(xcore.xword0.xbit13.d)=0 v(xcore.xword0.xbit13.db)={vdd} v(xcore.xword0.xbit14.d)=0 v(xcore.xword0.xbit14.db)={vdd} v(xcore.xword0.xbit15.d)=0 v(xcore.xword0.xbit15.db)={vdd}
-.ic v(xcore.xword1.xbit0.d)=0 v(xcore.xword1.xbit0.db)={vdd} v(xcore.xword1.xbit1.d)=0 v(xcore.xword1.xbit1.db)={vdd} v(xcore.xword1.xbit2.d)={vdd} v(xcore.xword1.xbit2.db)=0 v(xcore.xword1.xbit3.d)={vdd} v(xcore.xword1.xbit3.db)=0
-.ic v(xcore.xword1.xbit4.d)={vdd} v(xcore.xword1.xbit4.db)=0 v(xcore.xword1.xbit5.d)={vdd} v(xcore.xword1.xbit5.db)=0 v(xcore.xword1.xbit6.d)=0 v(xcore.xword1.xbit6.db)={vdd} v(xcore.xword1.xbit7.d)=0 v(xcore.xword1.xbit7.db)={vdd}
-.ic v(xcore.xword1.xbit8.d)=0 v(xcore.xword1.xbit8.db)={vdd} v(xcore.xword1.xbit9.d)=0 v(xcore.xword1.xbit9.db)={vdd} v(xcore.xword1.xbit10.d)={vdd} v(xcore.xword1.xbit10.db)=0 v(xcore.xword1.xbit11.d)=0 v(xcore.xword1.xbit11.db)={vdd}
-.ic v(xcore.xword1.xbit12.d)=0 v(xcore.xword1.xbit12.db)={vdd} v(xcore.xword1.xbit13.d)={vdd} v(xcore.xword1.xbit13.db)=0 v(xcore.xword1.xbit14.d)=0 v(xcore.xword1.xbit14.db)={vdd} v(xcore.xword1.xbit15.d)=0 v(xcore.xword1.xbit15.db)={vdd}
-.ic v(xcore.xword2.xbit0.d)=0 v(xcore.xword2.xbit0.db)={vdd} v(xcore.xword2.xbit1.d)=0 v(xcore.xword2.xbit1.db)={vdd} v(xcore.xword2.xbit2.d)={vdd} v(xcore.xword2.xbit2.db)=0 v(xcore.xword2.xbit3.d)={vdd} v(xcore.xword2.xbit3.db)=0
-.ic v(xcore.xword2.xbit4.d)=0 v(xcore.xword2.xbit4.db)={vdd} v(xcore.xword2.xbit5.d)={vdd} v(xcore.xword2.xbit5.db)=0 v(xcore.xword2.xbit6.d)=0 v(xcore.xword2.xbit6.db)={vdd} v(xcore.xword2.xbit7.d)={vdd} v(xcore.xword2.xbit7.db)=0
-.ic v(xcore.xword2.xbit8.d)=0 v(xcore.xword2.xbit8.db)={vdd} v(xcore.xword2.xbit9.d)=0 v(xcore.xword2.xbit9.db)={vdd} v(xcore.xword2.xbit10.d)={vdd} v(xcore.xword2.xbit10.db)=0 v(xcore.xword2.xbit11.d)=0 v(xcore.xword2.xbit11.db)={vdd}
-.ic v(xcore.xword2.xbit12.d)=0 v(xcore.xword2.xbit12.db)={vdd} v(xcore.xword2.xbit13.d)={vdd} v(xcore.xword2.xbit13.db)=0 v(xcore.xword2.xbit14.d)={vdd} v(xcore.xword2.xbit14.db)=0 v(xcore.xword2.xbit15.d)={vdd} v(xcore.xword2.xbit15.db)=0
-.ic v(xcore.xword3.xbit0.d)={vdd} v(xcore.xword3.xbit0.db)=0 v(xcore.xword3.xbit1.d)={vdd} v(xcore.xword3.xbit1.db)=0 v(xcore.xword3.xbit2.d)=0 v(xcore.xword3.xbit2.db)={vdd} v(xcore.xword3.xbit3.d)=0 v(xcore.xword3.xbit3.db)={vdd}
-.ic v(xcore.xword3.xbit4.d)=0 v(xcore.xword3.xbit4.db)={vdd} v(xcore.xword3.xbit5.d)=0 v(xcore.xword3.xbit5.db)={vdd} v(xcore.xword3.xbit6.d)=0 v(xcore.xword3.xbit6.db)={vdd} v(xcore.xword3.xbit7.d)=0 v(xcore.xword3.xbit7.db)={vdd}
-.ic v(xcore.xword3.xbit8.d)=0 v(xcore.xword3.xbit8.db)={vdd} v(xcore.xword3.xbit9.d)={vdd} v(xcore.xword3.xbit9.db)=0 v(xcore.xword3.xbit10.d)=0 v(xcore.xword3.xbit10.db)={vdd} v(xcore.xword3.xbit11.d)=0 v(xcore.xword3.xbit11.db)={vdd}
-.ic v(xcore.xword3.xbit12.d)=0 v(xcore.xword3.xbit12.db)={vdd} v(xcore.xword3.xbit13.d)={vdd} v(xcore.xword3.xbit13.db)=0 v(xcore.xword3.xbit14.d)=0 v(xcore.xword3.xbit14.db)={vdd} v(xcore.xword3.xbit15.d)=0 v(xcore.xword3.xbit15.db)={vdd}
-.ic v(xcore.xword4.xbit0.d)=0 v(xcore.xword4.xbit0.db)={vdd} v(xcore.xword4.xbit1.d)={vdd} v(xcore.xword4.xbit1.db)=0 v(xcore.xword4.xbit2.d)=0 v(xcore.xword4.xbit2.db)={vdd} v(xcore.xword4.xbit3.d)={vdd} v(xcore.xword4.xbit3.db)=0
-.ic v(xcore.xword4.xbit4.d)=0 v(xcore.xword4.xbit4.db)={vdd} v(xcore.xword4.xbit5.d)=0 v(xcore.xword4.xbit5.db)={vdd} v(xcore.xword4.xbit6.d)={vdd} v(xcore.xword4.xbit6.db)=0 v(xcore.xword4.xbit7.d)={vdd} v(xcore.xword4.xbit7.db)=0
-.ic v(xcore.xword4.xbit8.d)={vdd} v(xcore.xword4.xbit8.db)=0 v(xcore.xword4.xbit9.d)={vdd} v(xcore.xword4.xbit9.db)=0 v(xcore.xword4.xbit10.d)={vdd} v(xcore.xword4.xbit10.db)=0 v(xcore.xword4.xbit11.d)=0 v(xcore.xword4.xbit11.db)={vdd}
-.ic v(xcore.xword4.xbit12.d)={vdd} v(xcore.xword4.xbit12.db)=0 v(xcore.xword4.xbit13.d)={vdd} v(xcore.xword4.xbit13.db)=0 v(xcore.xword4.xbit14.d)={vdd} v(xcore.xword4.xbit14.db)=0 v(xcore.xword4.xbit15.d)=0 v(xcore.xword4.xbit15.db)={vdd}
-.ic v(xcore.xword5.xbit0.d)={vdd} v(xcore.xword5.xbit0.db)=0 v(xcore.xword5.xbit1.d)=0 v(xcore.xword5.xbit1.db)={vdd} v(xcore.xword5.xbit2.d)={vdd} v(xcore.xword5.xbit2.db)=0 v(xcore.xword5.xbit3.d)=0 v(xcore.xword5.xbit3.db)={vdd}
-.ic v(xcore.xword5.xbit4.d)={vdd} v(xcore.xword5.xbit4.db)=0 v(xcore.xword5.xbit5.d)={vdd} v(xcore.xword5.xbit5.db)=0 v(xcore.xword5.xbit6.d)={vdd} v(xcore.xword5.xbit6.db)=0 v(xcore.xword5.xbit7.d)={vdd} v(xcore.xword5.xbit7.db)=0
-.ic v(xcore.xword5.xbit8.d)=0 v(xcore.xword5.xbit8.db)={vdd} v(xcore.xword5.xbit9.d)=0 v(xcore.xword5.xbit9.db)={vdd} v(xcore.xword5.xbit10.d)=0 v(xcore.xword5.xbit10.db)={vdd} v(xcore.xword5.xbit11.d)={vdd} v(xcore.xword5.xbit11.db)=0
-.ic v(xcore.xword5.xbit12.d)={vdd} v(xcore.xword5.xbit12.db)=0 v(xcore.xword5.xbit13.d)={vdd} v(xcore.xword5.xbit13.db)=0 v(xcore.xword5.xbit14.d)={vdd} v(xcore.xword5.xbit14.db)=0 v(xcore.xword5.xbit15.d)=0 v(xcore.xword5.xbit15.db)={vdd}
-.ic v(xcore.xword6.xbit0.d)={vdd} v(xcore.xword6.xbit0.db)=0 v(xcore.xword6.xbit1.d)=0 v(xcore.xword6.xbit1.db)={vdd} v(xcore.xword6.xbit2.d)=0 v(xcore.xword6.xbit2.db)={vdd} v(xcore.xword6.xbit3.d)={vdd} v(xcore.xword6.xbit3.db)=0
-.ic v(xcore.xword6.xbit4.d)=0 v(xcore.xword6.xbit4.db)={vdd} v(xcore.xword6.xbit5.d)={vdd} v(xcore.xword6.xbit5.db)=0 v(xcore.xword6.xbit6.d)={vdd} v(xcore.xword6.xbit6.db)=0 v(xcore.xword6.xbit7.d)=0 v(xcore.xword6.xbit7.db)={vdd}
-.ic v(xcore.xword6.xbit8.d)={vdd} v(xcore.xword6.xbit8.db)=0 v(xcore.xword6.xbit9.d)={vdd} v(xcore.xword6.xbit9.db)=0 v(xcore.xword6.xbit10.d)=0 v(xcore.xword6.xbit10.db)={vdd} v(xcore.xword6.xbit11.d)=0 v(xcore.xword6.xbit11.db)={vdd}
-.ic v(xcore.xword6.xbit12.d)=0 v(xcore.xword6.xbit12.db)={vdd} v(xcore.xword6.xbit13.d)=0 v(xcore.xword6.xbit13.db)={vdd} v(xcore.xword6.xbit14.d)={vdd} v(xcore.xword6.xbit14.db)=0 v(xcore.xword6.xbit15.d)=0 v(xcore.xword6.xbit15.db)={vdd}
-.ic v(xcore.xword7.xbit0.d)=0 v(xcore.xword7.xbit0.db)={vdd} v(xcore.xword7.xbit1.d)={vdd} v(xcore.xword7.xbit1.db)=0 v(xcore.xword7.xbit2.d)=0 v(xcore.xword7.xbit2.db)={vdd} v(xcore.xword7.xbit3.d)={vdd} v(xcore.xword7.xbit3.db)=0
-.ic v(xcore.xword7.xbit4.d)={vdd} v(xcore.xword7.xbit4.db)=0 v(xcore.xword7.xbit5.d)=0 v(xcore.xword7.xbit5.db)={vdd} v(xcore.xword7.xbit6.d)={vdd} v(xcore.xword7.xbit6.db)=0 v(xcore.xword7.xbit7.d)={vdd} v(xcore.xword7.xbit7.db)=0
-.ic v(xcore.xword7.xbit8.d)={vdd} v(xcore.xword7.xbit8.db)=0 v(xcore.xword7.xbit9.d)={vdd} v(xcore.xword7.xbit9.db)=0 v(xcore.xword7.xbit10.d)=0 v(xcore.xword7.xbit10.db)={vdd} v(xcore.xword7.xbit11.d)={vdd} v(xcore.xword7.xbit11.db)=0
-.ic v(xcore.xword7.xbit12.d)={vdd} v(xcore.xword7.xbit12.db)=0 v(xcore.xword7.xbit13.d)=0 v(xcore.xword7.xbit13.db)={vdd} v(xcore.xword7.xbit14.d)=0 v(xcore.xword7.xbit14.db)={vdd} v(xcore.xword7.xbit15.d)=0 v(xcore.xword7.xbit15.db)={vdd}
-.ic v(xcore.xword8.xbit0.d)=0 v(xcore.xword8.xbit0.db)={vdd} v(xcore.xword8.xbit1.d)={vdd} v(xcore.xword8.xbit1.db)=0 v(xcore.xword8.xbit2.d)={vdd} v(xcore.xword8.xbit2.db)=0 v(xcore.xword8.xbit3.d)={vdd} v(xcore.xword8.xbit3.db)=0
-.ic v(xcore.xword8.xbit4.d)={vdd} v(xcore.xword8.xbit4.db)=0 v(xcore.xword8.xbit5.d)=0 v(xcore.xword8.xbit5.db)={vdd} v(xcore.xword8.xbit6.d)=0 v(xcore.xword8.xbit6.db)={vdd} v(xcore.xword8.xbit7.d)={vdd} v(xcore.xword8.xbit7.db)=0
-.ic v(xcore.xword8.xbit8.d)={vdd} v(xcore.xword8.xbit8.db)=0 v(xcore.xword8.xbit9.d)={vdd} v(xcore.xword8.xbit9.db)=0 v(xcore.xword8.xbit10.d)=0 v(xcore.xword8.xbit10.db)={vdd} v(xcore.xword8.xbit11.d)=0 v(xcore.xword8.xbit11.db)={vdd}
-.ic v(xcore.xword8.xbit12.d)=0 v(xcore.xword8.xbit12.db)={vdd} v(xcore.xword8.xbit13.d)={vdd} v(xcore.xword8.xbit13.db)=0 v(xcore.xword8.xbit14.d)={vdd} v(xcore.xword8.xbit14.db)=0 v(xcore.xword8.xbit15.d)=0 v(xcore.xword8.xbit15.db)={vdd}
-.ic v(xcore.xword9.xbit0.d)=0 v(xcore.xword9.xbit0.db)={vdd} v(xcore.xword9.xbit1.d)={vdd} v(xcore.xword9.xbit1.db)=0 v(xcore.xword9.xbit2.d)={vdd} v(xcore.xword9.xbit2.db)=0 v(xcore.xword9.xbit3.d)={vdd} v(xcore.xword9.xbit3.db)=0
-.ic v(xcore.xword9.xbit4.d)={vdd} v(xcore.xword9.xbit4.db)=0 v(xcore.xword9.xbit5.d)=0 v(xcore.xword9.xbit5.db)={vdd} v(xcore.xword9.xbit6.d)=0 v(xcore.xword9.xbit6.db)={vdd} v(xcore.xword9.xbit7.d)={vdd} v(xcore.xword9.xbit7.db)=0
-.ic v(xcore.xword9.xbit8.d)={vdd} v(xcore.xword9.xbit8.db)=0 v(xcore.xword9.xbit9.d)={vdd} v(xcore.xword9.xbit9.db)=0 v(xcore.xword9.xbit10.d)={vdd} v(xcore.xword9.xbit10.db)=0 v(xcore.xword9.xbit11.d)=0 v(xcore.xword9.xbit11.db)={vdd}
-.ic v(xcore.xword9.xbit12.d)=0 v(xcore.xword9.xbit12.db)={vdd} v(xcore.xword9.xbit13.d)=0 v(xcore.xword9.xbit13.db)={vdd} v(xcore.xword9.xbit14.d)=0 v(xcore.xword9.xbit14.db)={vdd} v(xcore.xword9.xbit15.d)={vdd} v(xcore.xword9.xbit15.db)=0
-.ic v(xcore.xword10.xbit0.d)=0 v(xcore.xword10.xbit0.db)={vdd} v(xcore.xword10.xbit1.d)={vdd} v(xcore.xword10.xbit1.db)=0 v(xcore.xword10.xbit2.d)=0 v(xcore.xword10.xbit2.db)={vdd} v(xcore.xword10.xbit3.d)=0 v(xcore.xword10.xbit3.db)={vdd}
-.ic v(xcore.xword10.xbit4.d)={vdd} v(xcore.xword10.xbit4.db)=0 v(xcore.xword10.xbit5.d)=0 v(xcore.xword10.xbit5.db)={vdd} v(xcore.xword10.xbit6.d)={vdd} v(xcore.xword10.xbit6.db)=0 v(xcore.xword10.xbit7.d)=0 v(xcore.xword10.xbit7.db)={vdd}
-.ic v(xcore.xword10.xbit8.d)={vdd} v(xcore.xword10.xbit8.db)=0 v(xcore.xword10.xbit9.d)={vdd} v(xcore.xword10.xbit9.db)=0 v(xcore.xword10.xbit10.d)={vdd} v(xcore.xword10.xbit10.db)=0 v(xcore.xword10.xbit11.d)={vdd} v(xcore.xword10.xbit11.db)=0
-.ic v(xcore.xword10.xbit12.d)=0 v(xcore.xword10.xbit12.db)={vdd} v(xcore.xword10.xbit13.d)={vdd} v(xcore.xword10.xbit13.db)=0 v(xcore.xword10.xbit14.d)={vdd} v(xcore.xword10.xbit14.db)=0 v(xcore.xword10.xbit15.d)=0 v(xcore.xword10.xbit15.db)={vdd}
-.ic v(xcore.xword11.xbit0.d)={vdd} v(xcore.xword11.xbit0.db)=0 v(xcore.xword11.xbit1.d)=0 v(xcore.xword11.xbit1.db)={vdd} v(xcore.xword11.xbit2.d)={vdd} v(xcore.xword11.xbit2.db)=0 v(xcore.xword11.xbit3.d)=0 v(xcore.xword11.xbit3.db)={vdd}
-.ic v(xcore.xword11.xbit4.d)=0 v(xcore.xword11.xbit4.db)={vdd} v(xcore.xword11.xbit5.d)={vdd} v(xcore.xword11.xbit5.db)=0 v(xcore.xword11.xbit6.d)={vdd} v(xcore.xword11.xbit6.db)=0 v(xcore.xword11.xbit7.d)={vdd} v(xcore.xword11.xbit7.db)=0
-.ic v(xcore.xword11.xbit8.d)=0 v(xcore.xword11.xbit8.db)={vdd} v(xcore.xword11.xbit9.d)={vdd} v(xcore.xword11.xbit9.db)=0 v(xcore.xword11.xbit10.d)={vdd} v(xcore.xword11.xbit10.db)=0 v(xcore.xword11.xbit11.d)=0 v(xcore.xword11.xbit11.db)={vdd}
-.ic v(xcore.xword11.xbit12.d)={vdd} v(xcore.xword11.xbit12.db)=0 v(xcore.xword11.xbit13.d)={vdd} v(xcore.xword11.xbit13.db)=0 v(xcore.xword11.xbit14.d)=0 v(xcore.xword11.xbit14.db)={vdd} v(xcore.xword11.xbit15.d)=0 v(xcore.xword11.xbit15.db)={vdd}
-.ic v(xcore.xword12.xbit0.d)={vdd} v(xcore.xword12.xbit0.db)=0 v(xcore.xword12.xbit1.d)=0 v(xcore.xword12.xbit1.db)={vdd} v(xcore.xword12.xbit2.d)={vdd} v(xcore.xword12.xbit2.db)=0 v(xcore.xword12.xbit3.d)=0 v(xcore.xword12.xbit3.db)={vdd}
-.ic v(xcore.xword12.xbit4.d)={vdd} v(xcore.xword12.xbit4.db)=0 v(xcore.xword12.xbit5.d)=0 v(xcore.xword12.xbit5.db)={vdd} v(xcore.xword12.xbit6.d)={vdd} v(xcore.xword12.xbit6.db)=0 v(xcore.xword12.xbit7.d)=0 v(xcore.xword12.xbit7.db)={vdd}
-.ic v(xcore.xword12.xbit8.d)=0 v(xcore.xword12.xbit8.db)={vdd} v(xcore.xword12.xbit9.d)=0 v(xcore.xword12.xbit9.db)={vdd} v(xcore.xword12.xbit10.d)={vdd} v(xcore.xword12.xbit10.db)=0 v(xcore.xword12.xbit11.d)={vdd} v(xcore.xword12.xbit11.db)=0
-.ic v(xcore.xword12.xbit12.d)=0 v(xcore.xword12.xbit12.db)={vdd} v(xcore.xword12.xbit13.d)=0 v(xcore.xword12.xbit13.db)={vdd} v(xcore.xword12.xbit14.d)={vdd} v(xcore.xword12.xbit14.db)=0 v(xcore.xword12.xbit15.d)=0 v(xcore.xword12.xbit15.db)={vdd}
-.ic v(xcore.xword13.xbit0.d)={vdd} v(xcore.xword13.xbit0.db)=0 v(xcore.xword13.xbit1.d)=0 v(xcore.xword13.xbit1.db)={vdd} v(xcore.xword13.xbit2.d)=0 v(xcore.xword13.xbit2.db)={vdd} v(xcore.xword13.xbit3.d)=0 v(xcore.xword13.xbit3.db)={vdd}
-.ic v(xcore.xword13.xbit4.d)={vdd} v(xcore.xword13.xbit4.db)=0 v(xcore.xword13.xbit5.d)={vdd} v(xcore.xword13.xbit5.db)=0 v(xcore.xword13.xbit6.d)={vdd} v(xcore.xword13.xbit6.db)=0 v(xcore.xword13.xbit7.d)={vdd} v(xcore.xword13.xbit7.db)=0
-.ic v(xcore.xword13.xbit8.d)=0 v(xcore.xword13.xbit8.db)={vdd} v(xcore.xword13.xbit9.d)={vdd} v(xcore.xword13.xbit9.db)=0 v(xcore.xword13.xbit10.d)={vdd} v(xcore.xword13.xbit10.db)=0 v(xcore.xword13.xbit11.d)={vdd} v(xcore.xword13.xbit11.db)=0
-.ic v(xcore.xword13.xbit12.d)={vdd} v(xcore.xword13.xbit12.db)=0 v(xcore.xword13.xbit13.d)=0 v(xcore.xword13.xbit13.db)={vdd} v(xcore.xword13.xbit14.d)={vdd} v(xcore.xword13.xbit14.db)=0 v(xcore.xword13.xbit15.d)={vdd} v(xcore.xword13.xbit15.db)=0
-.ic v(xcore.xword14.xbit0.d)={vdd} v(xcore.xword14.xbit0.db)=0 v(xcore.xword14.xbit1.d)={vdd} v(xcore.xword14.xbit1.db)=0 v(xcore.xword14.xbit2.d)=0 v(xcore.xword14.xbit2.db)={vdd} v(xcore.xword14.xbit3.d)=0 v(xcore.xword14.xbit3.db)={vdd}
-.ic v(xcore.xword14.xbit4.d)={vdd} v(xcore.xword14.xbit4.db)=0 v(xcore.xword14.xbit5.d)=0 v(xcore.xword14.xbit5.db)={vdd} v(xcore.xword14.xbit6.d)=0 v(xcore.xword14.xbit6.db)={vdd} v(xcore.xword14.xbit7.d)={vdd} v(xcore.xword14.xbit7.db)=0
-.ic v(xcore.xword14.xbit8.d)={vdd} v(xcore.xword14.xbit8.db)=0 v(xcore.xword14.xbit9.d)=0 v(xcore.xword14.xbit9.db)={vdd} v(xcore.xword14.xbit10.d)=0 v(xcore.xword14.xbit10.db)={vdd} v(xcore.xword14.xbit11.d)={vdd} v(xcore.xword14.xbit11.db)=0
-.ic v(xcore.xword14.xbit12.d)=0 v(xcore.xword14.xbit12.db)={vdd} v(xcore.xword14.xbit13.d)=0 v(xcore.xword14.xbit13.db)={vdd} v(xcore.xword14.xbit14.d)=0 v(xcore.xword14.xbit14.db)={vdd} v(xcore.xword14.xbit15.d)=0 v(xcore.xword14.xbit15.db)={vdd}
-.ic v(xcore.xword15.xbit0.d)={vdd} v(xcore.xword15.xbit0.db)=0 v(xcore.xword15.xbit1.d)={vdd} v(xcore.xword15.xbit1.db)=0 v(xcore.xword15.xbit2.d)={vdd} v(xcore.xword15.xbit2.db)=0 v(xcore.xword15.xbit3.d)=0 v(xcore.xword15.xbit3.db)={vdd}
-.ic v(xcore.xword15.xbit4.d)=0 v(xcore.xword15.xbit4.db)={vdd} v(xcore.xword15.xbit5.d)=0 v(xcore.xword15.xbit5.db)={vdd} v(xcore.xword15.xbit6.d)={vdd} v(xcore.xword15.xbit6.db)=0 v(xcore.xword15.xbit7.d)={vdd} v(xcore.xword15.xbit7.db)=0
-.ic v(xcore.xword15.xbit8.d)=0 v(xcore.xword15.xbit8.db)={vdd} v(xcore.xword15.xbit9.d)=0 v(xcore.xword15.xbit9.db)={vdd} v(xcore.xword15.xbit10.d)=0 v(xcore.xword15.xbit10.db)={vdd} v(xcore.xword15.xbit11.d)={vdd} v(xcore.xword15.xbit11.db)=0
-.ic v(xcore.xword15.xbit12.d)=0 v(xcore.xword15.xbit12.db)={vdd} v(xcore.xword15.xbit13.d)=0 v(xcore.xword15.xbit13.db)={vdd} v(xcore.xword15.xbit14.d)={vdd} v(xcore.xword15.xbit14.db)=0 v(xcore.xword15.xbit15.d)={vdd} v(xcore.xword15.xbit15.db)=0
+.ic v(xcore.xword0.xbit0_d)=0 v(xcore.xword0.xbit0_db)={vdd} v(xcore.xword0.xbit1_d)=0 v(xcore.xword0.xbit1_db)={vdd} v(xcore.xword0.xbit2_d)=0 v(xcore.xword0.xbit2_db)={vdd} v(xcore.xword0.xbit3_d)=0 v(xcore.xword0.xbit3_db)={vdd}
+.ic v(xcore.xword0.xbit4_d)=0 v(xcore.xword0.xbit4_db)={vdd} v(xcore.xword0.xbit5_d)=0 v(xcore.xword0.xbit5_db)={vdd} v(xcore.xword0.xbit6_d)=0 v(xcore.xword0.xbit6_db)={vdd} v(xcore.xword0.xbit7_d)=0 v(xcore.xword0.xbit7_db)={vdd}
+.ic v(xcore.xword0.xbit8_d)=0 v(xcore.xword0.xbit8_db)={vdd} v(xcore.xword0.xbit9_d)=0 v(xcore.xword0.xbit9_db)={vdd} v(xcore.xword0.xbit10_d)=0 v(xcore.xword0.xbit10_db)={vdd} v(xcore.xword0.xbit11_d)={vdd} v(xcore.xword0.xbit11_db)=0
+.ic v(xcore.xword0.xbit12_d)={vdd} v(xcore.xword0.xbit12_db)=0 v(xcore.xword0.xbit13_d)=0 v(xcore.xword0.xbit13_db)={vdd} v(xcore.xword0.xbit14_d)=0 v(xcore.xword0.xbit14_db)={vdd} v(xcore.xword0.xbit15_d)=0 v(xcore.xword0.xbit15_db)={vdd}
+.ic v(xcore.xword1.xbit0_d)=0 v(xcore.xword1.xbit0_db)={vdd} v(xcore.xword1.xbit1_d)=0 v(xcore.xword1.xbit1_db)={vdd} v(xcore.xword1.xbit2_d)={vdd} v(xcore.xword1.xbit2_db)=0 v(xcore.xword1.xbit3_d)={vdd} v(xcore.xword1.xbit3_db)=0
+.ic v(xcore.xword1.xbit4_d)={vdd} v(xcore.xword1.xbit4_db)=0 v(xcore.xword1.xbit5_d)={vdd} v(xcore.xword1.xbit5_db)=0 v(xcore.xword1.xbit6_d)=0 v(xcore.xword1.xbit6_db)={vdd} v(xcore.xword1.xbit7_d)=0 v(xcore.xword1.xbit7_db)={vdd}
+.ic v(xcore.xword1.xbit8_d)=0 v(xcore.xword1.xbit8_db)={vdd} v(xcore.xword1.xbit9_d)=0 v(xcore.xword1.xbit9_db)={vdd} v(xcore.xword1.xbit10_d)={vdd} v(xcore.xword1.xbit10_db)=0 v(xcore.xword1.xbit11_d)=0 v(xcore.xword1.xbit11_db)={vdd}
+.ic v(xcore.xword1.xbit12_d)=0 v(xcore.xword1.xbit12_db)={vdd} v(xcore.xword1.xbit13_d)={vdd} v(xcore.xword1.xbit13_db)=0 v(xcore.xword1.xbit14_d)=0 v(xcore.xword1.xbit14_db)={vdd} v(xcore.xword1.xbit15_d)=0 v(xcore.xword1.xbit15_db)={vdd}
+.ic v(xcore.xword2.xbit0_d)=0 v(xcore.xword2.xbit0_db)={vdd} v(xcore.xword2.xbit1_d)=0 v(xcore.xword2.xbit1_db)={vdd} v(xcore.xword2.xbit2_d)={vdd} v(xcore.xword2.xbit2_db)=0 v(xcore.xword2.xbit3_d)={vdd} v(xcore.xword2.xbit3_db)=0
+.ic v(xcore.xword2.xbit4_d)=0 v(xcore.xword2.xbit4_db)={vdd} v(xcore.xword2.xbit5_d)={vdd} v(xcore.xword2.xbit5_db)=0 v(xcore.xword2.xbit6_d)=0 v(xcore.xword2.xbit6_db)={vdd} v(xcore.xword2.xbit7_d)={vdd} v(xcore.xword2.xbit7_db)=0
+.ic v(xcore.xword2.xbit8_d)=0 v(xcore.xword2.xbit8_db)={vdd} v(xcore.xword2.xbit9_d)=0 v(xcore.xword2.xbit9_db)={vdd} v(xcore.xword2.xbit10_d)={vdd} v(xcore.xword2.xbit10_db)=0 v(xcore.xword2.xbit11_d)=0 v(xcore.xword2.xbit11_db)={vdd}
+.ic v(xcore.xword2.xbit12_d)=0 v(xcore.xword2.xbit12_db)={vdd} v(xcore.xword2.xbit13_d)={vdd} v(xcore.xword2.xbit13_db)=0 v(xcore.xword2.xbit14_d)={vdd} v(xcore.xword2.xbit14_db)=0 v(xcore.xword2.xbit15_d)={vdd} v(xcore.xword2.xbit15_db)=0
+.ic v(xcore.xword3.xbit0_d)={vdd} v(xcore.xword3.xbit0_db)=0 v(xcore.xword3.xbit1_d)={vdd} v(xcore.xword3.xbit1_db)=0 v(xcore.xword3.xbit2_d)=0 v(xcore.xword3.xbit2_db)={vdd} v(xcore.xword3.xbit3_d)=0 v(xcore.xword3.xbit3_db)={vdd}
+.ic v(xcore.xword3.xbit4_d)=0 v(xcore.xword3.xbit4_db)={vdd} v(xcore.xword3.xbit5_d)=0 v(xcore.xword3.xbit5_db)={vdd} v(xcore.xword3.xbit6_d)=0 v(xcore.xword3.xbit6_db)={vdd} v(xcore.xword3.xbit7_d)=0 v(xcore.xword3.xbit7_db)={vdd}
+.ic v(xcore.xword3.xbit8_d)=0 v(xcore.xword3.xbit8_db)={vdd} v(xcore.xword3.xbit9_d)={vdd} v(xcore.xword3.xbit9_db)=0 v(xcore.xword3.xbit10_d)=0 v(xcore.xword3.xbit10_db)={vdd} v(xcore.xword3.xbit11_d)=0 v(xcore.xword3.xbit11_db)={vdd}
+.ic v(xcore.xword3.xbit12_d)=0 v(xcore.xword3.xbit12_db)={vdd} v(xcore.xword3.xbit13_d)={vdd} v(xcore.xword3.xbit13_db)=0 v(xcore.xword3.xbit14_d)=0 v(xcore.xword3.xbit14_db)={vdd} v(xcore.xword3.xbit15_d)=0 v(xcore.xword3.xbit15_db)={vdd}
+.ic v(xcore.xword4.xbit0_d)=0 v(xcore.xword4.xbit0_db)={vdd} v(xcore.xword4.xbit1_d)={vdd} v(xcore.xword4.xbit1_db)=0 v(xcore.xword4.xbit2_d)=0 v(xcore.xword4.xbit2_db)={vdd} v(xcore.xword4.xbit3_d)={vdd} v(xcore.xword4.xbit3_db)=0
+.ic v(xcore.xword4.xbit4_d)=0 v(xcore.xword4.xbit4_db)={vdd} v(xcore.xword4.xbit5_d)=0 v(xcore.xword4.xbit5_db)={vdd} v(xcore.xword4.xbit6_d)={vdd} v(xcore.xword4.xbit6_db)=0 v(xcore.xword4.xbit7_d)={vdd} v(xcore.xword4.xbit7_db)=0
+.ic v(xcore.xword4.xbit8_d)={vdd} v(xcore.xword4.xbit8_db)=0 v(xcore.xword4.xbit9_d)={vdd} v(xcore.xword4.xbit9_db)=0 v(xcore.xword4.xbit10_d)={vdd} v(xcore.xword4.xbit10_db)=0 v(xcore.xword4.xbit11_d)=0 v(xcore.xword4.xbit11_db)={vdd}
+.ic v(xcore.xword4.xbit12_d)={vdd} v(xcore.xword4.xbit12_db)=0 v(xcore.xword4.xbit13_d)={vdd} v(xcore.xword4.xbit13_db)=0 v(xcore.xword4.xbit14_d)={vdd} v(xcore.xword4.xbit14_db)=0 v(xcore.xword4.xbit15_d)=0 v(xcore.xword4.xbit15_db)={vdd}
+.ic v(xcore.xword5.xbit0_d)={vdd} v(xcore.xword5.xbit0_db)=0 v(xcore.xword5.xbit1_d)=0 v(xcore.xword5.xbit1_db)={vdd} v(xcore.xword5.xbit2_d)={vdd} v(xcore.xword5.xbit2_db)=0 v(xcore.xword5.xbit3_d)=0 v(xcore.xword5.xbit3_db)={vdd}
+.ic v(xcore.xword5.xbit4_d)={vdd} v(xcore.xword5.xbit4_db)=0 v(xcore.xword5.xbit5_d)={vdd} v(xcore.xword5.xbit5_db)=0 v(xcore.xword5.xbit6_d)={vdd} v(xcore.xword5.xbit6_db)=0 v(xcore.xword5.xbit7_d)={vdd} v(xcore.xword5.xbit7_db)=0
+.ic v(xcore.xword5.xbit8_d)=0 v(xcore.xword5.xbit8_db)={vdd} v(xcore.xword5.xbit9_d)=0 v(xcore.xword5.xbit9_db)={vdd} v(xcore.xword5.xbit10_d)=0 v(xcore.xword5.xbit10_db)={vdd} v(xcore.xword5.xbit11_d)={vdd} v(xcore.xword5.xbit11_db)=0
+.ic v(xcore.xword5.xbit12_d)={vdd} v(xcore.xword5.xbit12_db)=0 v(xcore.xword5.xbit13_d)={vdd} v(xcore.xword5.xbit13_db)=0 v(xcore.xword5.xbit14_d)={vdd} v(xcore.xword5.xbit14_db)=0 v(xcore.xword5.xbit15_d)=0 v(xcore.xword5.xbit15_db)={vdd}
+.ic v(xcore.xword6.xbit0_d)={vdd} v(xcore.xword6.xbit0_db)=0 v(xcore.xword6.xbit1_d)=0 v(xcore.xword6.xbit1_db)={vdd} v(xcore.xword6.xbit2_d)=0 v(xcore.xword6.xbit2_db)={vdd} v(xcore.xword6.xbit3_d)={vdd} v(xcore.xword6.xbit3_db)=0
+.ic v(xcore.xword6.xbit4_d)=0 v(xcore.xword6.xbit4_db)={vdd} v(xcore.xword6.xbit5_d)={vdd} v(xcore.xword6.xbit5_db)=0 v(xcore.xword6.xbit6_d)={vdd} v(xcore.xword6.xbit6_db)=0 v(xcore.xword6.xbit7_d)=0 v(xcore.xword6.xbit7_db)={vdd}
+.ic v(xcore.xword6.xbit8_d)={vdd} v(xcore.xword6.xbit8_db)=0 v(xcore.xword6.xbit9_d)={vdd} v(xcore.xword6.xbit9_db)=0 v(xcore.xword6.xbit10_d)=0 v(xcore.xword6.xbit10_db)={vdd} v(xcore.xword6.xbit11_d)=0 v(xcore.xword6.xbit11_db)={vdd}
+.ic v(xcore.xword6.xbit12_d)=0 v(xcore.xword6.xbit12_db)={vdd} v(xcore.xword6.xbit13_d)=0 v(xcore.xword6.xbit13_db)={vdd} v(xcore.xword6.xbit14_d)={vdd} v(xcore.xword6.xbit14_db)=0 v(xcore.xword6.xbit15_d)=0 v(xcore.xword6.xbit15_db)={vdd}
+.ic v(xcore.xword7.xbit0_d)=0 v(xcore.xword7.xbit0_db)={vdd} v(xcore.xword7.xbit1_d)={vdd} v(xcore.xword7.xbit1_db)=0 v(xcore.xword7.xbit2_d)=0 v(xcore.xword7.xbit2_db)={vdd} v(xcore.xword7.xbit3_d)={vdd} v(xcore.xword7.xbit3_db)=0
+.ic v(xcore.xword7.xbit4_d)={vdd} v(xcore.xword7.xbit4_db)=0 v(xcore.xword7.xbit5_d)=0 v(xcore.xword7.xbit5_db)={vdd} v(xcore.xword7.xbit6_d)={vdd} v(xcore.xword7.xbit6_db)=0 v(xcore.xword7.xbit7_d)={vdd} v(xcore.xword7.xbit7_db)=0
+.ic v(xcore.xword7.xbit8_d)={vdd} v(xcore.xword7.xbit8_db)=0 v(xcore.xword7.xbit9_d)={vdd} v(xcore.xword7.xbit9_db)=0 v(xcore.xword7.xbit10_d)=0 v(xcore.xword7.xbit10_db)={vdd} v(xcore.xword7.xbit11_d)={vdd} v(xcore.xword7.xbit11_db)=0
+.ic v(xcore.xword7.xbit12_d)={vdd} v(xcore.xword7.xbit12_db)=0 v(xcore.xword7.xbit13_d)=0 v(xcore.xword7.xbit13_db)={vdd} v(xcore.xword7.xbit14_d)=0 v(xcore.xword7.xbit14_db)={vdd} v(xcore.xword7.xbit15_d)=0 v(xcore.xword7.xbit15_db)={vdd}
+.ic v(xcore.xword8.xbit0_d)=0 v(xcore.xword8.xbit0_db)={vdd} v(xcore.xword8.xbit1_d)={vdd} v(xcore.xword8.xbit1_db)=0 v(xcore.xword8.xbit2_d)={vdd} v(xcore.xword8.xbit2_db)=0 v(xcore.xword8.xbit3_d)={vdd} v(xcore.xword8.xbit3_db)=0
+.ic v(xcore.xword8.xbit4_d)={vdd} v(xcore.xword8.xbit4_db)=0 v(xcore.xword8.xbit5_d)=0 v(xcore.xword8.xbit5_db)={vdd} v(xcore.xword8.xbit6_d)=0 v(xcore.xword8.xbit6_db)={vdd} v(xcore.xword8.xbit7_d)={vdd} v(xcore.xword8.xbit7_db)=0
+.ic v(xcore.xword8.xbit8_d)={vdd} v(xcore.xword8.xbit8_db)=0 v(xcore.xword8.xbit9_d)={vdd} v(xcore.xword8.xbit9_db)=0 v(xcore.xword8.xbit10_d)=0 v(xcore.xword8.xbit10_db)={vdd} v(xcore.xword8.xbit11_d)=0 v(xcore.xword8.xbit11_db)={vdd}
+.ic v(xcore.xword8.xbit12_d)=0 v(xcore.xword8.xbit12_db)={vdd} v(xcore.xword8.xbit13_d)={vdd} v(xcore.xword8.xbit13_db)=0 v(xcore.xword8.xbit14_d)={vdd} v(xcore.xword8.xbit14_db)=0 v(xcore.xword8.xbit15_d)=0 v(xcore.xword8.xbit15_db)={vdd}
+.ic v(xcore.xword9.xbit0_d)=0 v(xcore.xword9.xbit0_db)={vdd} v(xcore.xword9.xbit1_d)={vdd} v(xcore.xword9.xbit1_db)=0 v(xcore.xword9.xbit2_d)={vdd} v(xcore.xword9.xbit2_db)=0 v(xcore.xword9.xbit3_d)={vdd} v(xcore.xword9.xbit3_db)=0
+.ic v(xcore.xword9.xbit4_d)={vdd} v(xcore.xword9.xbit4_db)=0 v(xcore.xword9.xbit5_d)=0 v(xcore.xword9.xbit5_db)={vdd} v(xcore.xword9.xbit6_d)=0 v(xcore.xword9.xbit6_db)={vdd} v(xcore.xword9.xbit7_d)={vdd} v(xcore.xword9.xbit7_db)=0
+.ic v(xcore.xword9.xbit8_d)={vdd} v(xcore.xword9.xbit8_db)=0 v(xcore.xword9.xbit9_d)={vdd} v(xcore.xword9.xbit9_db)=0 v(xcore.xword9.xbit10_d)={vdd} v(xcore.xword9.xbit10_db)=0 v(xcore.xword9.xbit11_d)=0 v(xcore.xword9.xbit11_db)={vdd}
+.ic v(xcore.xword9.xbit12_d)=0 v(xcore.xword9.xbit12_db)={vdd} v(xcore.xword9.xbit13_d)=0 v(xcore.xword9.xbit13_db)={vdd} v(xcore.xword9.xbit14_d)=0 v(xcore.xword9.xbit14_db)={vdd} v(xcore.xword9.xbit15_d)={vdd} v(xcore.xword9.xbit15_db)=0
+.ic v(xcore.xword10.xbit0_d)=0 v(xcore.xword10.xbit0_db)={vdd} v(xcore.xword10.xbit1_d)={vdd} v(xcore.xword10.xbit1_db)=0 v(xcore.xword10.xbit2_d)=0 v(xcore.xword10.xbit2_db)={vdd} v(xcore.xword10.xbit3_d)=0 v(xcore.xword10.xbit3_db)={vdd}
+.ic v(xcore.xword10.xbit4_d)={vdd} v(xcore.xword10.xbit4_db)=0 v(xcore.xword10.xbit5_d)=0 v(xcore.xword10.xbit5_db)={vdd} v(xcore.xword10.xbit6_d)={vdd} v(xcore.xword10.xbit6_db)=0 v(xcore.xword10.xbit7_d)=0 v(xcore.xword10.xbit7_db)={vdd}
+.ic v(xcore.xword10.xbit8_d)={vdd} v(xcore.xword10.xbit8_db)=0 v(xcore.xword10.xbit9_d)={vdd} v(xcore.xword10.xbit9_db)=0 v(xcore.xword10.xbit10_d)={vdd} v(xcore.xword10.xbit10_db)=0 v(xcore.xword10.xbit11_d)={vdd} v(xcore.xword10.xbit11_db)=0
+.ic v(xcore.xword10.xbit12_d)=0 v(xcore.xword10.xbit12_db)={vdd} v(xcore.xword10.xbit13_d)={vdd} v(xcore.xword10.xbit13_db)=0 v(xcore.xword10.xbit14_d)={vdd} v(xcore.xword10.xbit14_db)=0 v(xcore.xword10.xbit15_d)=0 v(xcore.xword10.xbit15_db)={vdd}
+.ic v(xcore.xword11.xbit0_d)={vdd} v(xcore.xword11.xbit0_db)=0 v(xcore.xword11.xbit1_d)=0 v(xcore.xword11.xbit1_db)={vdd} v(xcore.xword11.xbit2_d)={vdd} v(xcore.xword11.xbit2_db)=0 v(xcore.xword11.xbit3_d)=0 v(xcore.xword11.xbit3_db)={vdd}
+.ic v(xcore.xword11.xbit4_d)=0 v(xcore.xword11.xbit4_db)={vdd} v(xcore.xword11.xbit5_d)={vdd} v(xcore.xword11.xbit5_db)=0 v(xcore.xword11.xbit6_d)={vdd} v(xcore.xword11.xbit6_db)=0 v(xcore.xword11.xbit7_d)={vdd} v(xcore.xword11.xbit7_db)=0
+.ic v(xcore.xword11.xbit8_d)=0 v(xcore.xword11.xbit8_db)={vdd} v(xcore.xword11.xbit9_d)={vdd} v(xcore.xword11.xbit9_db)=0 v(xcore.xword11.xbit10_d)={vdd} v(xcore.xword11.xbit10_db)=0 v(xcore.xword11.xbit11_d)=0 v(xcore.xword11.xbit11_db)={vdd}
+.ic v(xcore.xword11.xbit12_d)={vdd} v(xcore.xword11.xbit12_db)=0 v(xcore.xword11.xbit13_d)={vdd} v(xcore.xword11.xbit13_db)=0 v(xcore.xword11.xbit14_d)=0 v(xcore.xword11.xbit14_db)={vdd} v(xcore.xword11.xbit15_d)=0 v(xcore.xword11.xbit15_db)={vdd}
+.ic v(xcore.xword12.xbit0_d)={vdd} v(xcore.xword12.xbit0_db)=0 v(xcore.xword12.xbit1_d)=0 v(xcore.xword12.xbit1_db)={vdd} v(xcore.xword12.xbit2_d)={vdd} v(xcore.xword12.xbit2_db)=0 v(xcore.xword12.xbit3_d)=0 v(xcore.xword12.xbit3_db)={vdd}
+.ic v(xcore.xword12.xbit4_d)={vdd} v(xcore.xword12.xbit4_db)=0 v(xcore.xword12.xbit5_d)=0 v(xcore.xword12.xbit5_db)={vdd} v(xcore.xword12.xbit6_d)={vdd} v(xcore.xword12.xbit6_db)=0 v(xcore.xword12.xbit7_d)=0 v(xcore.xword12.xbit7_db)={vdd}
+.ic v(xcore.xword12.xbit8_d)=0 v(xcore.xword12.xbit8_db)={vdd} v(xcore.xword12.xbit9_d)=0 v(xcore.xword12.xbit9_db)={vdd} v(xcore.xword12.xbit10_d)={vdd} v(xcore.xword12.xbit10_db)=0 v(xcore.xword12.xbit11_d)={vdd} v(xcore.xword12.xbit11_db)=0
+.ic v(xcore.xword12.xbit12_d)=0 v(xcore.xword12.xbit12_db)={vdd} v(xcore.xword12.xbit13_d)=0 v(xcore.xword12.xbit13_db)={vdd} v(xcore.xword12.xbit14_d)={vdd} v(xcore.xword12.xbit14_db)=0 v(xcore.xword12.xbit15_d)=0 v(xcore.xword12.xbit15_db)={vdd}
+.ic v(xcore.xword13.xbit0_d)={vdd} v(xcore.xword13.xbit0_db)=0 v(xcore.xword13.xbit1_d)=0 v(xcore.xword13.xbit1_db)={vdd} v(xcore.xword13.xbit2_d)=0 v(xcore.xword13.xbit2_db)={vdd} v(xcore.xword13.xbit3_d)=0 v(xcore.xword13.xbit3_db)={vdd}
+.ic v(xcore.xword13.xbit4_d)={vdd} v(xcore.xword13.xbit4_db)=0 v(xcore.xword13.xbit5_d)={vdd} v(xcore.xword13.xbit5_db)=0 v(xcore.xword13.xbit6_d)={vdd} v(xcore.xword13.xbit6_db)=0 v(xcore.xword13.xbit7_d)={vdd} v(xcore.xword13.xbit7_db)=0
+.ic v(xcore.xword13.xbit8_d)=0 v(xcore.xword13.xbit8_db)={vdd} v(xcore.xword13.xbit9_d)={vdd} v(xcore.xword13.xbit9_db)=0 v(xcore.xword13.xbit10_d)={vdd} v(xcore.xword13.xbit10_db)=0 v(xcore.xword13.xbit11_d)={vdd} v(xcore.xword13.xbit11_db)=0
+.ic v(xcore.xword13.xbit12_d)={vdd} v(xcore.xword13.xbit12_db)=0 v(xcore.xword13.xbit13_d)=0 v(xcore.xword13.xbit13_db)={vdd} v(xcore.xword13.xbit14_d)={vdd} v(xcore.xword13.xbit14_db)=0 v(xcore.xword13.xbit15_d)={vdd} v(xcore.xword13.xbit15_db)=0
+.ic v(xcore.xword14.xbit0_d)={vdd} v(xcore.xword14.xbit0_db)=0 v(xcore.xword14.xbit1_d)={vdd} v(xcore.xword14.xbit1_db)=0 v(xcore.xword14.xbit2_d)=0 v(xcore.xword14.xbit2_db)={vdd} v(xcore.xword14.xbit3_d)=0 v(xcore.xword14.xbit3_db)={vdd}
+.ic v(xcore.xword14.xbit4_d)={vdd} v(xcore.xword14.xbit4_db)=0 v(xcore.xword14.xbit5_d)=0 v(xcore.xword14.xbit5_db)={vdd} v(xcore.xword14.xbit6_d)=0 v(xcore.xword14.xbit6_db)={vdd} v(xcore.xword14.xbit7_d)={vdd} v(xcore.xword14.xbit7_db)=0
+.ic v(xcore.xword14.xbit8_d)={vdd} v(xcore.xword14.xbit8_db)=0 v(xcore.xword14.xbit9_d)=0 v(xcore.xword14.xbit9_db)={vdd} v(xcore.xword14.xbit10_d)=0 v(xcore.xword14.xbit10_db)={vdd} v(xcore.xword14.xbit11_d)={vdd} v(xcore.xword14.xbit11_db)=0
+.ic v(xcore.xword14.xbit12_d)=0 v(xcore.xword14.xbit12_db)={vdd} v(xcore.xword14.xbit13_d)=0 v(xcore.xword14.xbit13_db)={vdd} v(xcore.xword14.xbit14_d)=0 v(xcore.xword14.xbit14_db)={vdd} v(xcore.xword14.xbit15_d)=0 v(xcore.xword14.xbit15_db)={vdd}
+.ic v(xcore.xword15.xbit0_d)={vdd} v(xcore.xword15.xbit0_db)=0 v(xcore.xword15.xbit1_d)={vdd} v(xcore.xword15.xbit1_db)=0 v(xcore.xword15.xbit2_d)={vdd} v(xcore.xword15.xbit2_db)=0 v(xcore.xword15.xbit3_d)=0 v(xcore.xword15.xbit3_db)={vdd}
+.ic v(xcore.xword15.xbit4_d)=0 v(xcore.xword15.xbit4_db)={vdd} v(xcore.xword15.xbit5_d)=0 v(xcore.xword15.xbit5_db)={vdd} v(xcore.xword15.xbit6_d)={vdd} v(xcore.xword15.xbit6_db)=0 v(xcore.xword15.xbit7_d)={vdd} v(xcore.xword15.xbit7_db)=0
+.ic v(xcore.xword15.xbit8_d)=0 v(xcore.xword15.xbit8_db)={vdd} v(xcore.xword15.xbit9_d)=0 v(xcore.xword15.xbit9_db)={vdd} v(xcore.xword15.xbit10_d)=0 v(xcore.xword15.xbit10_db)={vdd} v(xcore.xword15.xbit11_d)={vdd} v(xcore.xword15.xbit11_db)=0
+.ic v(xcore.xword15.xbit12_d)=0 v(xcore.xword15.xbit12_db)={vdd} v(xcore.xword15.xbit13_d)=0 v(xcore.xword15.xbit13_db)={vdd} v(xcore.xword15.xbit14_d)={vdd} v(xcore.xword15.xbit14_db)=0 v(xcore.xword15.xbit15_d)={vdd} v(xcore.xword15.xbit15_db)=0
 
 * KLU halves the run time of the stock ngspice build on a netlist of this size
 .option klu
@@ -102,20 +102,10 @@ save v(rflag) v(xcore.xperiphery.stb)
 save vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch
 save v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8)
 save v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml)
-* supply paths into the match lines
-save @m.xcore.xword0.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword0.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xword2.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword2.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xword4.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword4.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xword6.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword6.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xword8.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword8.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xword10.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword10.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xword12.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword12.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xword14.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword14.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xreplica.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xreplica.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
 tran 100p $&tstop uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata standby.dat v(clk) v(req) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(rflag) v(xcore.xperiphery.stb) vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8) v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml) @m.xcore.xword0.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword0.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword1.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword2.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword2.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword3.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword4.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword4.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword5.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword6.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword6.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword7.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword8.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword8.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword9.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword10.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword10.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword11.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword12.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword12.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword13.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword14.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword14.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xword15.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id] @m.xcore.xreplica.xprecharge.msky130_fd_pr__pfet_01v8[id] @m.xcore.xreplica.xkeep_inv_p.msky130_fd_pr__pfet_01v8[id]
+wrdata standby.dat v(clk) v(req) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(rflag) v(xcore.xperiphery.stb) vrail_array#branch vrail_esl#branch vrail_nsl#branch vrail_write#branch vrail_ctrl#branch vrail_timing#branch vrail_flag#branch v(xcore.ml0) v(xcore.ml1) v(xcore.ml2) v(xcore.ml3) v(xcore.ml4) v(xcore.ml5) v(xcore.ml6) v(xcore.ml7) v(xcore.ml8) v(xcore.ml9) v(xcore.ml10) v(xcore.ml11) v(xcore.ml12) v(xcore.ml13) v(xcore.ml14) v(xcore.ml15) v(xcore.rml)
 .endc
 .end

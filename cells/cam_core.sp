@@ -19,6 +19,7 @@ xperiphery vdd_esl vdd_nsl vdd_write vdd_ctrl vdd_timing vdd_flag vss rst req we
 + pre_b active cam_periphery
 
 * array, word 0 next to the column drivers
+* The rows are drawn, and their extracted netlists are flat, so a storage node is named as labelled (xbit3_d).
 xword0 ml0 wl0 pre_b active
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15

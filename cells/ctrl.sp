@@ -35,16 +35,16 @@ xpre_d0b_p pre_start_b pre_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 xpre_d0b_n pre_start_b pre_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the discharge device is off first
 xpre_d0c_p pre_go pre_start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the discharge device is off first
 xpre_d0c_n pre_go pre_start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the discharge device is off first
-xpre_d1_p pre_t1 pre_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d1_n pre_t1 pre_go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d2_p pre_t2 pre_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d2_n pre_t2 pre_t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d3_p pre_t3 pre_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d3_n pre_t3 pre_t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d4_p pre_t4 pre_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d4_n pre_t4 pre_t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d5_p pre_end_b pre_t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
-xpre_d5_n pre_end_b pre_t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d1_p pre_t1 pre_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d1_n pre_t1 pre_go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d2_p pre_t2 pre_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d2_n pre_t2 pre_t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d3_p pre_t3 pre_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d3_n pre_t3 pre_t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d4_p pre_t4 pre_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d4_n pre_t4 pre_t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d5_p pre_end_b pre_t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
+xpre_d5_n pre_end_b pre_t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
 xpre_gate_pa pre_n pre_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
 xpre_gate_pb pre_n pre_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
 xpre_gate_pc pre_n rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst

@@ -10,16 +10,8 @@ xax_db blb wl db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * compare, search device next to the match line
 xsearch_1 ml sl mid_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum keeps search-line energy low
-xdata_1 mid_1 db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; key 1 against stored 0
+xdata_1 mid_1 db vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; key 1 against stored 0, wider than the search device so a single miss leads the replica
 xsearch_0 ml slb mid_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum keeps search-line energy low
-xdata_0 mid_0 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; key 0 against stored 1
-
-* wire load, 3.6 um wide by 2.8 um tall cell at 0.1 fF/um
-cw_ml ml vss 0.36f
-cw_wl wl vss 0.36f
-cw_bl bl vss 0.28f
-cw_blb blb vss 0.28f
-cw_sl sl vss 0.28f
-cw_slb slb vss 0.28f
+xdata_0 mid_0 d vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; key 0 against stored 1, wider than the search device so a single miss leads the replica
 
 .ends nor_cell

@@ -8,26 +8,18 @@ xpass0_1n slb0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xpass0_1p slb0 vdd vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass0_0n sl0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass0_0p sl0 vdd vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
-cw_sl0 sl0 vss 0.28f
-cw_slb0 slb0 vss 0.28f
 xpass1_1n slb1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass1_1p slb1 vdd vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass1_0n sl1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass1_0p sl1 vdd vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
-cw_sl1 sl1 vss 0.28f
-cw_slb1 slb1 vss 0.28f
 xpass2_1n slb2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass2_1p slb2 vdd vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass2_0n sl2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
 xpass2_0p sl2 vdd vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, diffusion only
-cw_sl2 sl2 vss 0.28f
-cw_slb2 slb2 vss 0.28f
 
 * energizer and precharge
 xenergizer vss vss vss en vdd vss energizer
-xprecharge ml pre_b en vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; same as a word row
-cw_en en vss 0.5f
-cw_ml ml vss 1.1f
+xprecharge ml pre_b en vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; same as a word row
 
 * keeper restores the match line after charge sharing into the cell stacks
 xkeep_inv_p ml_b ml vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum load on the match line
@@ -55,116 +47,77 @@ xcharge3_1 vdd pre mid3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xsearch3_0 ml slb3 mid3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata3_0 mid3_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge3_0 vdd pre mid3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml3 ml vss 0.36f
-cw_sl3 sl3 vss 0.28f
-cw_slb3 slb3 vss 0.28f
 xsearch4_1 ml sl4 mid4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata4_1 mid4_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge4_1 vdd pre mid4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch4_0 ml slb4 mid4_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata4_0 mid4_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge4_0 vdd pre mid4_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml4 ml vss 0.36f
-cw_sl4 sl4 vss 0.28f
-cw_slb4 slb4 vss 0.28f
 xsearch5_1 ml sl5 mid5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata5_1 mid5_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge5_1 vdd pre mid5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch5_0 ml slb5 mid5_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata5_0 mid5_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge5_0 vdd pre mid5_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml5 ml vss 0.36f
-cw_sl5 sl5 vss 0.28f
-cw_slb5 slb5 vss 0.28f
 xsearch6_1 ml sl6 mid6_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata6_1 mid6_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge6_1 vdd pre mid6_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch6_0 ml slb6 mid6_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata6_0 mid6_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge6_0 vdd pre mid6_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml6 ml vss 0.36f
-cw_sl6 sl6 vss 0.28f
-cw_slb6 slb6 vss 0.28f
 xsearch7_1 ml sl7 mid7_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata7_1 mid7_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge7_1 vdd pre mid7_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch7_0 ml slb7 mid7_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata7_0 mid7_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge7_0 vdd pre mid7_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml7 ml vss 0.36f
-cw_sl7 sl7 vss 0.28f
-cw_slb7 slb7 vss 0.28f
 xsearch8_1 ml sl8 mid8_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata8_1 mid8_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge8_1 vdd pre mid8_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch8_0 ml slb8 mid8_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata8_0 mid8_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge8_0 vdd pre mid8_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml8 ml vss 0.36f
-cw_sl8 sl8 vss 0.28f
-cw_slb8 slb8 vss 0.28f
 xsearch9_1 ml sl9 mid9_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata9_1 mid9_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge9_1 vdd pre mid9_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch9_0 ml slb9 mid9_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata9_0 mid9_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge9_0 vdd pre mid9_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml9 ml vss 0.36f
-cw_sl9 sl9 vss 0.28f
-cw_slb9 slb9 vss 0.28f
 xsearch10_1 ml sl10 mid10_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata10_1 mid10_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge10_1 vdd pre mid10_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch10_0 ml slb10 mid10_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata10_0 mid10_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge10_0 vdd pre mid10_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml10 ml vss 0.36f
-cw_sl10 sl10 vss 0.28f
-cw_slb10 slb10 vss 0.28f
 xsearch11_1 ml sl11 mid11_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata11_1 mid11_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge11_1 vdd pre mid11_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch11_0 ml slb11 mid11_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata11_0 mid11_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge11_0 vdd pre mid11_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml11 ml vss 0.36f
-cw_sl11 sl11 vss 0.28f
-cw_slb11 slb11 vss 0.28f
 xsearch12_1 ml sl12 mid12_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata12_1 mid12_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge12_1 vdd pre mid12_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch12_0 ml slb12 mid12_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata12_0 mid12_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge12_0 vdd pre mid12_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml12 ml vss 0.36f
-cw_sl12 sl12 vss 0.28f
-cw_slb12 slb12 vss 0.28f
 xsearch13_1 ml sl13 mid13_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata13_1 mid13_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge13_1 vdd pre mid13_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch13_0 ml slb13 mid13_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata13_0 mid13_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge13_0 vdd pre mid13_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml13 ml vss 0.36f
-cw_sl13 sl13 vss 0.28f
-cw_slb13 slb13 vss 0.28f
 xsearch14_1 ml sl14 mid14_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata14_1 mid14_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge14_1 vdd pre mid14_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
 xsearch14_0 ml slb14 mid14_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata14_0 mid14_0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data gate tied low
 xcharge14_0 vdd pre mid14_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source follower stops at vdd - Vt, as the search device does
-cw_ml14 ml vss 0.36f
-cw_sl14 sl14 vss 0.28f
-cw_slb14 slb14 vss 0.28f
 
 * bit 15 misses on either key
 xsearch15_1 ml sl15 mid15_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata15_1 mid15_1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica lag, 2.8 sigma over mismatch at ss, 85 C
 xsearch15_0 ml slb15 mid15_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
 xdata15_0 mid15_0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica lag, 2.8 sigma over mismatch at ss, 85 C
-cw_ml15 ml vss 0.36f
-cw_sl15 sl15 vss 0.28f
-cw_slb15 slb15 vss 0.28f
 
 .ends replica_row

@@ -12,9 +12,7 @@ xbit2 wl bl2 blb2 sl2 slb2 miss2 vdd vss xor_cell
 
 * energizer and precharge
 xenergizer miss0 miss1 miss2 en vdd vss energizer
-xprecharge ml pre_b en vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 0.9 vdd in 1.1 ns at ss behind the energizer stack
-cw_en en vss 0.5f ; wire load, energizer to precharge
-cw_ml ml vss 1.1f ; wire load, match line over the energizer bits
+xprecharge ml pre_b en vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; two fingers, the drawn match line reaches 0.85 vdd by the strobe at ss
 
 * keeper restores the match line after charge sharing into the cell stacks
 xkeep_inv_p ml_b ml vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum load on the match line

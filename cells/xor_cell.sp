@@ -14,12 +14,4 @@ xpass_1p slb db miss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpass_0n sl db miss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stored 0 passes the key
 xpass_0p sl d miss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, miss only drives two gates
 
-* wire load, 3.6 um wide by 2.8 um tall cell at 0.1 fF/um
-cw_wl wl vss 0.36f
-cw_bl bl vss 0.28f
-cw_blb blb vss 0.28f
-cw_sl sl vss 0.28f
-cw_slb slb vss 0.28f
-cw_miss miss vss 0.3f
-
 .ends xor_cell

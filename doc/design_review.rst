@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). Cases 25 to 28 came with the drawing of the word row and the replica row. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Margin at ff, 1.98 V, 85 C. With an 80 ps step, latch resolution and a lighter replica match line, two steps leave less than 150 ps, and a register that ends on the last too-early code gives only one to two steps. A poly-resistor bias compounds its own corner with the devices'.
      - serious
      - Step of 100 ps at ff to 230 ps at ss. The bias current is set by an NMOS with its gate at vdd, with no resistor. The replica carries a designed lag, ``code`` is R + 3, and the search device sits next to the match line so the load does not depend on the data.
-     - ``strobe_margin`` at every corner (pending at corners other than tt, and on the extracted word row). The logic bench that tries every replica boundary is pending.
+     - ``strobe_margin`` at every corner with the word row and replica row extracted. The logic bench that tries every replica boundary is pending.
    * - 3
      - A write at fs or sf. If the word line and the bit lines are released by the same ``we`` edge, the bit lines settle before the far word line and pull a just-written 1 down. A ``wsel`` change at the ``we`` edge glitches the old word line.
      - serious
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 4
      - ``flipped_cells`` on the extracted far word. Generated names hide the storage nodes, and a flip during a later miss only turns a single miss into a double one.
      - serious
-     - All 31 transistor cells are compared with the written pattern at the end, and the sequence ends with a second exact hit. Storage nodes will be labelled in the layout.
-     - ``cells_kept`` on the schematic. The extracted word row is pending.
+     - All 31 transistor cells are compared with the written pattern at the end, and the sequence ends with a second exact hit. The drawn row labels every storage node in its top cell (``xbit3_d``), so the node keeps its name even where LVS fails.
+     - ``cells_kept`` on the extracted word row. ``row_reads`` in ``signoff/word_row.toml`` also compares the sixteen stored bits after the searches.
    * - 5
      - CI time. Lookup at five corners, ten mismatch samples, the model and planted faults on the lookup bench come to about 385 CPU-minutes.
      - serious
@@ -132,3 +132,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - A latch ``armed`` is set by the discharge pulse and cleared with ``nsl_en`` by ``done`` or ``rst``. The start is ``armed`` and (``pre_t3`` inverted, or the ``nsl_en`` latch), so it rises two timer stages before the window ends, holds after ``req`` falls, and falls once with ``done``. A code that strobes before precharge ends reads the replica as a match, which is what too early means.
      - Lookup bench: every stage idle before each discharge, nine calibration searches with no split pair and R from 3 to 4 at the five corners. Reset during a search is left to the logic bench (pending).
+   * - 25
+     - The drawn row's wire load. Each line of the drawn cells carries two to four times the schematic's estimate (match line 15.4 fF against 5.8 fF), and at ss an exact hit on the extracted row stood at 0.79 vdd at the end of evaluation.
+     - serious
+     - The precharge pmos is two fingers of 1.26 um and the stages of the precharge timer are 0.5 um long, which bring the hit to 0.85 vdd at ss. The lumped loads of the other words in the lookup bench take their wire capacitance from the extracted row. Search energy rose to more than the 5.0 pJ row with the heavier lines (pending).
+     - ``row_reads`` at all five corners on the extracted row (``signoff/word_row.toml``), and the lookup, mismatch, array, standby and drift benches with both rows extracted.
+   * - 26
+     - LVS of the drawn rows. Netgen takes a subcircuit only from a listed cell and refuses ideal elements, so rows whose cells carried wire capacitors, or whose cells were not listed, could not match.
+     - minor
+     - The XOR cell, the NOR cell and the energizer are drawn as cells of their own, and all five cells are listed with their layouts. No drawn cell carries a capacitor. The bit-15 column of the lookup bench, still schematic, carries its wire loads at the instance.
+     - ``lvs`` and ``drc`` (KLayout's and Magic's rules) on the five cells in ``signoff/word_row.toml``.
+   * - 27
+     - Planted faults in drawn cells. A circuit slip in a drawn cell only moves LVS, since the benches simulate the layout.
+     - minor
+     - The circuit fault is a slip in ``sl_driver``, which stays schematic, caught by the row deck. The layout fault drops the contact from the precharge drain to the match line in the script, caught by LVS.
+     - ``faults`` in ``signoff/word_row.toml``.
+   * - 28
+     - The replica's lag at the latch's decision level. On the drawn rows the replica crossed 80 % of the supply together with the slowest real single miss, and lagged only at half supply, so after a supply rise at ff the strobe margin fell to 134 ps.
+     - serious
+     - The NOR cells' data devices are 0.64 um wide, so a real single miss falls sooner from its start while the replica keeps its 0.42 um stacks and 0.48 um bit-15 devices.
+     - ``drift_up`` at ff (233 ps) and ``strobe_margin`` at every corner and mismatch sample on the extracted rows.

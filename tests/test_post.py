@@ -148,30 +148,15 @@ def test_match_line_range_needs_every_line():
         array_post.match_line_range(waves, [{"kind": "stop", "cycle": 0, "cycles": 4}])
 
 
-def test_float_current_sums_every_path_over_the_stop():
-    # 0.1 uA into one line and 0.4 uA through another line's keeper inverter, late in the stop
-    placed = [{"kind": "stop", "cycle": 0, "cycles": 4}]
-    time = np.linspace(0, 40e-9, 4001)
-    waves = {"time": time}
-    for path in array_post.FLOAT_PATHS:
-        waves[path] = np.zeros_like(time)
-    waves[array_post.FLOAT_PATHS[0]] = np.full_like(time, 0.1e-6)
-    waves[array_post.FLOAT_PATHS[-1]] = np.where(time > program.edge_time(2) - 1e-9, 0.4e-6, 5e-6)
-    assert array_post.match_line_float_current(waves, placed) == pytest.approx(0.5e-6, rel=1e-3)
-    del waves[array_post.FLOAT_PATHS[5]]
-    with pytest.raises(MeasureError):
-        array_post.match_line_float_current(waves, placed)
-
-
 def cell_waves(stored, flip=None, level=None):
     time = np.linspace(0, 10e-9, 11)
     waves = {"time": time}
     for word in range(program.WORDS):
         for bit in range(program.BITS):
-            waves[f"v(xcore.xword{word}.xbit{bit}.d)"] = np.full_like(time, VDD * ((stored[word] >> bit) & 1))
+            waves[f"v(xcore.xword{word}.xbit{bit}_d)"] = np.full_like(time, VDD * ((stored[word] >> bit) & 1))
     if flip is not None:
         word, bit = flip
-        waves[f"v(xcore.xword{word}.xbit{bit}.d)"][-1] = VDD - waves[f"v(xcore.xword{word}.xbit{bit}.d)"][-1] \
+        waves[f"v(xcore.xword{word}.xbit{bit}_d)"][-1] = VDD - waves[f"v(xcore.xword{word}.xbit{bit}_d)"][-1] \
             if level is None else level
     return waves
 
@@ -187,7 +172,7 @@ def test_no_flipped_cell_when_every_word_holds():
 def test_a_flipped_cell_is_counted(flip):
     notes = []
     assert array_post.flipped_cells(cell_waves(STORED, flip), VDD, STORED, notes) == 1
-    assert f"xword{flip[0]}.xbit{flip[1]}.d" in notes[0]
+    assert f"xword{flip[0]}.xbit{flip[1]}_d" in notes[0]
 
 
 def test_a_cell_between_levels_counts_as_flipped():
@@ -196,7 +181,7 @@ def test_a_cell_between_levels_counts_as_flipped():
 
 def test_flipped_cells_needs_every_node_and_word():
     waves = cell_waves(STORED)
-    del waves["v(xcore.xword12.xbit5.d)"]
+    del waves["v(xcore.xword12.xbit5_d)"]
     with pytest.raises(MeasureError):
         array_post.flipped_cells(waves, VDD, STORED, [])
     partial = {word: value for word, value in STORED.items() if word != 3}

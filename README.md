@@ -29,88 +29,118 @@ Every phase of a search is timed from the rising edge of `req` by `ctrl`. A disc
 
 The delay line starts two stages before the end of the precharge timer (`delay_start`), so that code 0 strobes several steps before the replica crosses half supply, and the code that calibration finds lies inside the line. A latch `armed`, set by the discharge pulse and cleared by `done` or `rst`, gates the start, enables the delay-line bias, and drives `active`. Between searches `active` is low, and the clamp of every row holds its match line at ground.
 
-The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, so it crosses half supply 86 to 230 ps after the slowest real single miss at the five corners (lookup bench, schematic). Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
+The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, while the data devices of the real NOR cells are 0.64 um wide, so it crosses half supply 118 to 317 ps after the slowest real single miss at the five corners (lookup bench, extracted rows). Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (hand-written SPICE with junction areas and estimated wire loads). No layout has been drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/towline_cam/report.json`.
+The word row and the replica row are drawn (`layout/word_row.py`), and every bench that holds them simulates their netlists as extracted by Magic (capacitance only), while the rest of the macro is simulated from its schematics with junction areas and estimated wire loads. In the lookup and mismatch benches the fifteen other words are lumped loads whose wire capacitance comes from the extracted row. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/NAME/report.json`. The model does not exist yet.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
-| search_typical, wrong flags | 0 | 0 | lookup, schematic |
-| cells_kept, flipped cells | 0 | 0 | lookup, schematic |
-| latency, request to valid flags | 6.0 ns | 2.49 ns | lookup, schematic |
-| strobe_margin | 150 to 800 ps | 400 ps | lookup, schematic |
-| replica_lag (project row) | at least 30 ps | 105 ps | lookup, schematic |
-| replica_code, R (project row) | 1 to 12 | 4 | lookup, schematic |
-| array_typical, wrong flags and flipped cells | 0 | 0 | array, schematic |
-| energy per random search | 5.0 pJ | 4.69 pJ | array, schematic |
-| standby current, 27 C | 0.5 uA | 0.025 uA | standby, schematic |
-| standby current, ff, 85 C (stretch) | 2.0 uA | 1.52 uA | standby, schematic |
+| search_typical, wrong flags | 0 | 0 | lookup, extracted rows |
+| cells_kept, flipped cells | 0 | 0 | lookup, extracted rows |
+| latency, request to valid flags | 6.0 ns | 2.70 ns | lookup, extracted rows |
+| strobe_margin | 150 to 800 ps | 350 ps | lookup, extracted rows |
+| replica_lag (project row) | at least 30 ps | 141 ps | lookup, extracted rows |
+| replica_code, R (project row) | 1 to 12 | 5 | lookup, extracted rows |
+| row_reads, drawn word row alone | 0 | 0 | row, extracted row |
+| array_typical, wrong flags and flipped cells | 0 | 0 | array, extracted rows |
+| energy per random search | 5.0 pJ | 6.16 pJ, not met | array, extracted rows |
+| standby current, 27 C | 0.5 uA | 0.024 uA | standby, extracted rows |
+| standby current, ff, 85 C (stretch) | 2.0 uA | 1.71 uA | standby, extracted rows |
 
-Lookup bench at every corner (schematic):
+Lookup bench at every corner, with the word row and the replica row extracted. The last column is the latency of the schematic before the rows were drawn (estimated wire loads, 1.26 um precharge pmos, 0.42 um NOR data devices, 0.45 um precharge timer stages), from the runs recorded with that circuit.
 
-| Corner | Supply, temperature | Wrong flags | Flipped cells | R | Code | Replica lag | Strobe margin | Margin at code 8 | Latency |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V, 27 C | 0 | 0 | 4 | 7 | 105 ps | 400 ps | 540 ps | 2.49 ns |
-| ss | 1.62 V, 0 C | 0 | 0 | 3 | 6 | 133 ps | 381 ps | 824 ps | 3.54 ns |
-| ff | 1.98 V, 85 C | 0 | 0 | 4 | 7 | 136 ps | 272 ps | 385 ps | 1.87 ns |
-| sf | 1.62 V, 0 C | 0 | 0 | 3 | 6 | 86 ps | 415 ps | 824 ps | 3.14 ns |
-| fs | 1.62 V, 85 C | 0 | 0 | 4 | 7 | 230 ps | 482 ps | 666 ps | 3.14 ns |
+| Corner | Supply, temperature | Wrong flags | Flipped cells | R | Code | Replica lag | Strobe margin | Margin at code 8 | Latency | Latency, earlier schematic |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 V, 27 C | 0 | 0 | 5 | 8 | 141 ps | 350 ps | 350 ps | 2.70 ns | 2.49 ns |
+| ss | 1.62 V, 0 C | 0 | 0 | 5 | 8 | 202 ps | 543 ps | 544 ps | 4.08 ns | 3.54 ns |
+| ff | 1.98 V, 85 C | 0 | 0 | 6 | 9 | 154 ps | 342 ps | 229 ps | 2.15 ns | 1.87 ns |
+| sf | 1.62 V, 0 C | 0 | 0 | 5 | 8 | 118 ps | 588 ps | 602 ps | 3.66 ns | 3.14 ns |
+| fs | 1.62 V, 85 C | 0 | 0 | 5 | 8 | 317 ps | 407 ps | 407 ps | 3.41 ns | 3.14 ns |
 
-The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated) gave no wrong flag and no flipped cell in any sample, with R of 3 or 4, replica lags from 100 to 331 ps, strobe margins from 342 to 586 ps and latencies from 3.54 to 3.79 ns, from `signoff sim signoff/towline_cam.toml mismatch` (schematic). The slowest single-miss crossing alone spreads by a sigma of 57 ps over the samples. The mean replica lag over the samples, 188 ps, is 2.8 times its sigma of 66 ps.
+The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted) gave no wrong flag and no flipped cell in any sample, with R from 4 to 6, replica lags from 224 to 443 ps, strobe margins from 425 to 586 ps (sigma 52 ps) and latencies from 3.92 to 4.17 ns, from `signoff sim signoff/towline_cam.toml mismatch`. One sample took eleven calibration searches, because a pair of replica searches disagreed once. The slowest single-miss crossing alone spreads by a sigma of 49 ps over the samples.
 
-The latency row asks for the extracted word row. Until the word row is drawn, `signoff` judges it on the schematic. `req` to `nsl_en` takes 2.21 ns at ss (lookup bench, schematic).
+The latency at ss, 4.08 ns, is 0.08 ns over the plan's target of 4.0 ns and well inside the 6.0 ns limit. It grew from 3.54 ns on the earlier schematic because the drawn match lines fall more slowly, R rose by one at every corner, and the longer precharge window moves `nsl_en` from 2.22 to 2.39 ns after the request at ss.
 
-The flag latch reads a falling match line as a miss while the line is still well above half supply, because the line keeps falling while the latch resolves. The boundary that calibration finds therefore lies ahead of the replica's half-supply crossing, and the strobe margin, which the specification measures from the half-supply crossing, lies between two and three steps plus the lag, less that lead.
+The flag latch reads a falling match line as a miss while the line is still well above half supply, because the line keeps falling while the latch resolves. The boundary that calibration finds therefore lies ahead of the replica's half-supply crossing, and the strobe margin, which the specification measures from the half-supply crossing, lies between two and three steps plus the lag, less that lead. With the NOR cells' data devices at 0.42 um, the drawn replica crossed 80 % of the supply at the same time as the slowest real single miss (ff, 1.98 V, `drift_up` deck) and half supply 124 ps after it, because its 0.48 um data devices slow mainly the later part of its fall. The NOR cells' data devices are therefore 0.64 um wide, so that a real single miss falls sooner than the replica from the start.
+
+### Drawn word row
+
+`layout/word_row.py` draws the XOR cell, the NOR cell and the energizer as cells of their own and builds the word row and the replica row from them, with plain rectangles in `klayout.db` under the kit's ordinary rules. Every cell is 5.2 um tall with the same tracks: the vss rail at the bottom, the sl and slb gate contacts, the match line, the word line, the storage nmos, the storage pmos and the vdd rail on top, and every cell ties its own wells. Bit lines and search lines run vertically on met2. From left to right the row holds the energizer (2.8 um), the precharge pmos with the keeper and clamp (7.3 um), the three XOR cells (5.4 um each) and the thirteen NOR cells (3.4 um each), so bit 15 is farthest from the latch. The three miss wires of the energizer run on met1 in a channel under the row. Every port is labelled on metal in the top cell, and every storage node as `xbitN_d` and `xbitN_db`.
+
+| Cell | Width | Height | Area (`signoff`) |
+|---|---|---|---|
+| nor_cell | 3.4 um | 5.2 um | 17.8 um2 |
+| xor_cell | 5.4 um | 5.2 um, 6.8 um with its miss wire | 36.9 um2 |
+| energizer | 2.8 um | 5.2 um, 6.8 um with its inputs | 19.1 um2 |
+| word_row | 70.5 um | 6.9 um | 484.0 um2 |
+| replica_row | 71.9 um | 6.8 um | 491.1 um2 |
+
+![The drawn word row](doc/word_row.png)
+
+The picture is rendered by `make picture` (`layout/render.py`) from `build/gds/word_row.gds`. `signoff run signoff/word_row.toml` finds no DRC error in KLayout's or Magic's rules and an LVS match on all five cells, and runs the row deck (`benches/row.sp`) on the extracted word row at the five corners: the row is written through its word line by its own word-line and bit-line drivers and searched through its search-line drivers and `ctrl`, with a hit, a miss in each energizer bit, a bit-15 miss of each polarity straight after a hit, a miss in every bit and a last hit. A hit must read above 0.8 vdd and a miss below 0.2 vdd at the strobe, 3.6 ns after the request, and the sixteen stored bits must hold at the end.
+
+| Corner | Wrong reads | Lowest hit | Highest miss | Bit-15 miss, half supply after `nsl_en` |
+|---|---|---|---|---|
+| tt | 0 | 1698 mV | 0.5 mV | 338 ps |
+| ss | 0 | 1380 mV | 90 mV | 493 ps |
+| ff | 0 | 1937 mV | 0.5 mV | 290 ps |
+| sf | 0 | 1440 mV | 1.4 mV | 326 ps |
+| fs | 0 | 1486 mV | 41 mV | 561 ps |
+
+From `signoff sim signoff/word_row.toml row --corner tt,ss,ff,sf,fs` (extracted row). The drawn lines carry two to four times the wire capacitance that the schematic estimated (the match line 15.4 fF against 5.8 fF, a bit line 1.1 fF a cell against 0.28 fF), so the precharge pmos is now two fingers of 1.26 um and the precharge timer's stages are 0.5 um long, which bring a hit at ss to 0.85 vdd by the strobe (see the design notes).
 
 ### Energy by block group
 
-Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source. Energy per random search at tt, from `signoff sim signoff/towline_cam.toml array --corner tt` (schematic):
+Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source. Energy per random search at tt, from `signoff sim signoff/towline_cam.toml array --corner tt`, with all sixteen word rows and the replica row extracted, beside the schematic figures from before the rows were drawn:
 
-| Group | Supply | Energy | Share |
-|---|---|---|---|
-| cells, energizers and match lines | vdd_array | 0.36 pJ | 7.6 % |
-| energizer search lines and XOR outputs | vdd_esl | 0.32 pJ | 6.8 % |
-| NOR search lines | vdd_nsl | 1.07 pJ | 22.7 % |
-| bit and word lines | vdd_write | 0.05 pJ | 1.1 % |
-| ctrl: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.32 pJ | 28.2 % |
-| delay line, bias and strobe driver | vdd_timing | 1.47 pJ | 31.4 % |
-| flag latches | vdd_flag | 0.10 pJ | 2.1 % |
-| total | | 4.69 pJ | |
+| Group | Supply | Energy, extracted rows | Share | Earlier schematic |
+|---|---|---|---|---|
+| cells, energizers and match lines | vdd_array | 0.55 pJ | 8.9 % | 0.36 pJ |
+| energizer search lines and XOR outputs | vdd_esl | 0.69 pJ | 11.2 % | 0.32 pJ |
+| NOR search lines | vdd_nsl | 1.81 pJ | 29.4 % | 1.07 pJ |
+| bit and word lines | vdd_write | 0.05 pJ | 0.8 % | 0.05 pJ |
+| ctrl: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.42 pJ | 23.1 % | 1.32 pJ |
+| delay line, bias and strobe driver | vdd_timing | 1.54 pJ | 24.9 % | 1.47 pJ |
+| flag latches | vdd_flag | 0.10 pJ | 1.6 % | 0.10 pJ |
+| total | | 6.16 pJ | | 4.69 pJ |
 
-The plan's target of 3.8 pJ is not reached. The delay-line reset, the largest waste of the first cut, was cut from 0.51 to 0.28 pJ, and the bias now runs only while a search is in flight, but the earlier delay-line start, the `active` line and the longer idle pull-ups added to the `ctrl` group. The delay line and `ctrl` together take 2.8 pJ against 1.5 pJ in the plan. The most expensive search of the sixteen took 4.99 pJ.
+The energy row (5.0 pJ) is not met on the extracted rows, and it is listed in `signoff/pending`. The drawn cells are 5.2 um tall against the 2.8 um of the schematic's estimate, and their met2 lines couple to each other and to the rails, so a search line carries 1.3 fF of wire a cell against 0.28 fF, and each miss node 4.4 to 5.4 fF against 0.3 fF. The search-line groups rose by 1.11 pJ between them. The delay line and `ctrl` take 2.96 pJ against 1.5 pJ in the plan. The most expensive search of the sixteen took 6.78 pJ.
 
 ### Standby by block group
 
-Clock stopped, data held, from `signoff sim signoff/towline_cam.toml standby --corner tt,ff` (schematic). Every match line stays within 0.2 mV of ground over the clock stop at both corners.
+Clock stopped, data held, from `signoff sim signoff/towline_cam.toml standby --corner tt,ff` (rows extracted). Every match line stays within 0.3 mV of ground over the clock stop at both corners.
 
 | Supply | tt, 1.80 V, 27 C | ff, 1.98 V, 85 C |
 |---|---|---|
-| vdd_array | 0.0097 uA | 0.492 uA |
+| vdd_array | 0.0093 uA | 0.681 uA |
 | vdd_esl | 0.0011 uA | 0.190 uA |
 | vdd_nsl | 0.0002 uA | 0.045 uA |
-| vdd_write | 0.0025 uA | 0.042 uA |
-| vdd_ctrl | 0.0037 uA | 0.514 uA |
-| vdd_timing | 0.0061 uA | 0.169 uA |
+| vdd_write | 0.0024 uA | 0.042 uA |
+| vdd_ctrl | 0.0033 uA | 0.515 uA |
+| vdd_timing | 0.0064 uA | 0.169 uA |
 | vdd_flag | 0.0016 uA | 0.067 uA |
-| total | 0.025 uA | 1.52 uA |
+| total | 0.024 uA | 1.71 uA |
+
+The array rail at ff rose from 0.49 uA on the earlier schematic to 0.68 uA on the extracted rows of the present circuit, which also has the second precharge finger and the wider data devices. The share of each change was not run apart.
 
 ### Drift
 
-The code is set once, by the calibration after reset. Two decks calibrate at one end of the supply range, move the supply of the core and the logic to the other end over 32 ns, and then search with the code found: single misses in bit 15 straight after exact hits, and exact hits straight after searches that miss in all three energizer bits. From `signoff sim signoff/towline_cam.toml drift_down drift_up --corner CORNER` (schematic), with the `drift_down` and `drift_up` rows (no wrong flag, margin at least 150 ps) judged at ff in CI:
+The code is set once, by the calibration after reset. Two decks calibrate at one end of the supply range, move the supply of the core and the logic to the other end over 32 ns, and then search with the code found: single misses in bit 15 straight after exact hits, and exact hits straight after searches that miss in all three energizer bits. From `signoff sim signoff/towline_cam.toml drift_down drift_up --corner CORNER`, with the `drift_down` and `drift_up` rows (no wrong flag, margin at least 150 ps) judged at ff in CI. The ff row comes from the extracted rows of the present circuit. The other rows come from the schematic before the rows were drawn and have not been rerun:
 
-| Corner | 1.98 to 1.62 V: code, margin | 1.62 to 1.98 V: code, margin |
-|---|---|---|
-| tt | 7, 541 ps | 6, 175 ps |
-| ss | 7, 606 ps | 6, 181 ps |
-| ff | 7, 493 ps | 6, 159 ps |
-| sf | 7, 616 ps | 6, 191 ps |
-| fs | 7, 480 ps | 7, 280 ps |
+| Corner | 1.98 to 1.62 V: code, margin | 1.62 to 1.98 V: code, margin | Source |
+|---|---|---|---|
+| ff | 9, 614 ps | 8, 233 ps | extracted rows |
+| tt | 7, 541 ps | 6, 175 ps | earlier schematic |
+| ss | 7, 606 ps | 6, 181 ps | earlier schematic |
+| ff | 7, 493 ps | 6, 159 ps | earlier schematic |
+| sf | 7, 616 ps | 6, 191 ps | earlier schematic |
+| fs | 7, 480 ps | 7, 280 ps | earlier schematic |
 
-No search gave a wrong flag. The delay bias follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings`). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff the margin after a rise, 159 ps, is the calibrated margin at 1.98 V (272 ps) less one step. A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
+No search gave a wrong flag. The delay bias follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings`). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff on the extracted rows the margin after a rise, 233 ps, is the margin calibrated at 1.98 V (342 ps) less one step. A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
 
-Temperature drift is run by `make drift-temperature`, outside CI. The bench calibrates at one end of the temperature range, and a second run searches at the other end with that code forced (schematic, at the corner's supply):
+Temperature drift is run by `make drift-temperature`, outside CI. The bench calibrates at one end of the temperature range, and a second run searches at the other end with that code forced (schematic before the rows were drawn, at the corner's supply, not rerun since):
 
 | Corner | Calibrated at 0 C: code, margin | Searched at 85 C: margin (own code) | Calibrated at 85 C: code, margin | Searched at 0 C: margin (own code) |
 |---|---|---|---|---|
@@ -143,7 +173,7 @@ The transistor core (`cam_core`) has one supply pin a block group, all at the sa
 
 ## Building and testing
 
-The project needs these tools, all present on the `chip` machine image: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim code model and the `ivlng` library, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy. `pytest` is installed from `requirements.txt` by `make test`.
+The project needs these tools, all present on the `chip` machine image: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim code model and the `ivlng` library, Icarus Verilog, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), KLayout, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and the `klayout` module (`$PYTHON_EXE`, or `python3` where it has the module). `pytest` is installed from `requirements.txt` by `make test`.
 
 ```
 make lookup     # builds the logic and runs the lookup bench at tt (the main job)
@@ -156,6 +186,8 @@ The bench decks select the KLU solver, which ran the first 60 ns of the lookup b
 
 `make array`, `make standby` and `make mismatch` run the other benches at tt, and `make blocks` runs the delay-line block bench (all codes, with the bias and strobe driver). `make drift` runs the two supply-drift decks, `make drift-temperature TEMPERATURE_CORNER=ss` the temperature drift (four runs, about 20 minutes, summary in `build/drift_temperature/summary.log`), and `make crossings` the benches at the crossings of the ranges (results in `doc/crossings.md`). These last two run outside CI. The stimulus files `benches/*_stimulus.sp` are generated by `benches/program.py` (`make stimulus`) and committed.
 
+`make gds` draws the word row, the replica row and their three cells into `build/gds/` (also part of `make all`), and `make picture` renders `doc/word_row.png` from the drawn row with `layout/render.py`. `signoff extract signoff/word_row.toml word_row` writes the extracted row to `build/extracted/word_row.spice`, from which `python3 benches/loads.py` gives the wire loads of the lookup bench's lumped words. `make test` runs `signoff run` on `signoff/towline_cam.toml` and `signoff/word_row.toml` side by side.
+
 `make test` also runs the Icarus test of the `ready` handshake (`tests/test_ready.py`), which presents searches and writes only while `ready` is high, with three seeds, and checks that every presented request runs and none presented while `ready` is low does.
 
 ## Repository
@@ -163,8 +195,9 @@ The bench decks select the KLU solver, which ran the first 60 ns of the lookup b
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block |
+| layout | the drawing script of the word row and replica row, and the script that renders its picture |
 | rtl | `cam_ctrl` and its d_cosim wrapper |
 | benches | ngspice decks, the programs of the benches and the post scripts that measure the waveforms |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
-| tests | pytest tests of the measurement code |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | design review, design notes, the crossings of the ranges and the picture of the drawn row |
+| tests | pytest tests of the measurement code, and the patches of the planted faults (`tests/faults`) |

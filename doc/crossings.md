@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The five locked corners pair slow process with low supply and fast process with high supply. The runs below cover the other crossings that the supply range (1.62 to 1.98 V) and the temperature range (0 to 85 C) allow, once each and outside CI, with `make crossings`. Every figure comes from ngspice on the schematic of the circuit that also gives the README's corner tables, with the replica's bit-15 data devices at 0.48 um. The macro uses no resistor or capacitor of the kit, only its 1.8 V nfet and pfet with estimated wire capacitance, so there is no crossing of passives against transistors to run.
+The five locked corners pair slow process with low supply and fast process with high supply. The runs below cover the other crossings that the supply range (1.62 to 1.98 V) and the temperature range (0 to 85 C) allow, once each and outside CI, with `make crossings`. Every figure comes from ngspice on the schematic of the circuit as it stood before the word row and the replica row were drawn (replica bit-15 data devices 0.48 um, precharge pmos 1.26 um, NOR data devices 0.42 um, precharge timer stages 0.45 um). These runs have not been repeated with the drawn rows. The macro uses no resistor or capacitor of the kit, only its 1.8 V nfet and pfet with estimated wire capacitance, so there is no crossing of passives against transistors to run.
 
 ## Lookup bench
 

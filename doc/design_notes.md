@@ -105,3 +105,27 @@ At ff, 1.98 V and 0 C, a crossing of the ranges outside the locked corners, the 
 ## Delay-line crossings killed for memory
 
 The first `make crossings` started the eight delay-line block runs beside the four lookup and standby runs. A delay-line run holds about 4.4 GB, so seven of the eight were killed by the kernel, and the target still ended without an error because the runs were in the background. The delay-line runs now follow the others, two at a time, and any failed run fails the target.
+
+## Rules met while drawing the row
+
+The first drawing of `layout/word_row.py` failed five rules, each fixed in the script. The li strips over the taps ended 0.065 um past their first contact, short of the 0.08 um end enclosure (li.5 in both decks), so the strips now stop 0.2 um inside the cell with contacts from 0.45 um. The taps ran to the cell's side where the nwell also ends, short of the 0.18 um nwell overlap of an n-tap (Magic's diff/tap.10), so they now end 0.2 um inside. The energizer's and the `pre` inverter's pmos sat 0.155 um from the nwell's edge (Magic's diff/tap.8), so those cells are 0.1 um wider. A poly contact beside p-diffusion needs 0.235 um (Magic's licon.9 with psdm.5a), not the 0.19 um of the general rule, so the storage pmos row and the `pre_b` contact moved up. In replica bit 15 the li ended at the centre of a contact (KLayout's ct.4) and now covers it. LVS matched at the first run.
+
+## Storage nodes of a nested drawn row
+
+With the rows drawn, the lookup bench stopped at its first `.ic` line with a syntax error. `signoff` rewrites a schematic probe such as `v(xrow.xbit3.d)` into the extracted row's flat name `xrow.xbit3_d` only where the drawn cell is instantiated at the top of the deck. In the lookup, mismatch, drift, array and standby decks the rows sit inside `lookup_core` or `cam_core`, so the probe was left as written and named no node. The drawn row labels every storage node in its top cell as `xbitN_d` and `xbitN_db`, and those decks and their post scripts now use these names (`v(xcore.xword15.xbit3_d)`). The row deck, which instantiates the row at its top, keeps the schematic names.
+
+## Drawn match line slower to precharge
+
+On the extracted row, the row deck read an exact hit at 1272 mV at the strobe at ss, under the 0.8 vdd (1296 mV) that a hit needs. The match line reached only 1.10 V when `pre_b` rose, and the keeper brought it up by about 0.15 V a nanosecond after that. The drawn match line carries 15.4 fF of wire, against 5.8 fF in the schematic's estimate: 4.3 fF to the substrate and rails, 4.1 fF to the word line beside it and 3.7 fF to the crossing search lines. Every line of the drawn cells carries two to four times its estimate, and the miss nodes 4.4 to 5.4 fF because their wires run under the row to the energizer. The precharge pmos is now two fingers of 1.26 um, which brought the same hit to 1373 mV. Widening the energizer stack as well gave 1517 mV but delayed the bit-15 miss by another 100 ps at ss, so it was not kept. The lumped loads of the other words in `benches/lookup_core.sp` now take their wire capacitance from the extracted row (`benches/loads.py`).
+
+## Strobe margin lost after a supply rise on the drawn rows
+
+With both rows extracted, the `drift_up` deck at ff (calibrated at 1.62 V, searched at 1.98 V) gave a strobe margin of 134 ps against the 150 ps row. The replica's 0.48 um data devices slow mainly the later part of its fall: at ff and 1.98 V it crossed 80 % of the supply at 247 ps after `nsl_en`, together with the slowest real single miss (245 ps), and half supply at 538 ps against 414 ps. The flag latch decides near 80 %, so the lag that calibration sees was about zero, and at 1.62 V the replica's boundary sat just past the strobe of code 4, where a small change of the lag could not move R. The data devices of the NOR cells are now 0.64 um wide, which makes every real single miss fall sooner from the start while the replica keeps its stacks. The margin after a rise became 174 ps. The larger drains of the data devices took the hit at ss back to 1306 mV, so the five stages of the precharge timer in `ctrl` are now 0.5 um long instead of 0.45 um, which moves `nsl_en` from 2.22 to 2.39 ns after the request at ss and brings the hit to 1380 mV (0.85 vdd). With both changes the margin after a rise at ff is 233 ps and the lookup margins are 342 to 588 ps at the five corners.
+
+## Energy on the drawn rows
+
+The full-array bench with all sixteen rows extracted gives 6.16 pJ per random search at tt, against the 5.0 pJ row and 4.69 pJ on the schematic. The NOR search lines take 1.81 pJ (1.07 pJ on the schematic), the energizer search lines 0.69 pJ (0.32 pJ) and the array rail 0.55 pJ (0.36 pJ). Each search line carries 1.3 fF of wire a cell and each bit line 1.1 fF, against the 0.28 fF of a 2.8 um cell in the estimate, because the drawn cells are 5.2 um tall and their met2 lines couple to each other and to the rails. A miss node carries 4.4 to 5.4 fF, most of it the coupling between the three miss wires that share the channel under the row. The delay line and `ctrl` take 2.96 pJ against 1.5 pJ in the plan. A shorter cell, wider spacing of the miss wires with the energizer moved next to the XOR cells, and less energy in the delay line and `ctrl` are each needed, and none is made yet. The row is listed in `signoff/pending` with its figure.
+
+## Decks with nested drawn rows no longer run on the schematic
+
+Because the lookup, mismatch, drift, array and standby decks name the storage nodes of the drawn rows by their extracted names (`xbit3_d`), `signoff sim --schematic` on those decks stops at their `.ic` lines. Their schematic figures in this document and in the README come from runs made before the rows were drawn.
