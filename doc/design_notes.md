@@ -124,7 +124,7 @@ With both rows extracted, the `drift_up` deck at ff (calibrated at 1.62 V, searc
 
 ## Energy on the drawn rows
 
-The full-array bench with all sixteen rows extracted gives 6.16 pJ per random search at tt, against the 5.0 pJ row and 4.69 pJ on the schematic. The NOR search lines take 1.81 pJ (1.07 pJ on the schematic), the energizer search lines 0.69 pJ (0.32 pJ) and the array rail 0.55 pJ (0.36 pJ). Each search line carries 1.3 fF of wire a cell and each bit line 1.1 fF, against the 0.28 fF of a 2.8 um cell in the estimate, because the drawn cells are 5.2 um tall and their met2 lines couple to each other and to the rails. A miss node carries 4.4 to 5.4 fF, most of it the coupling between the three miss wires that share the channel under the row. The delay line and `ctrl` take 2.96 pJ against 1.5 pJ in the plan. A shorter cell, wider spacing of the miss wires with the energizer moved next to the XOR cells, and less energy in the delay line and `ctrl` are each needed, and none is made yet. The row is listed in `signoff/pending` with its figure.
+The full-array bench with all sixteen rows extracted gives 6.16 pJ per random search at tt, against the 5.0 pJ row and 4.69 pJ on the schematic. The NOR search lines take 1.81 pJ (1.07 pJ on the schematic), the energizer search lines 0.69 pJ (0.32 pJ) and the array rail 0.55 pJ (0.36 pJ). Each search line carries 1.3 fF of wire a cell and each bit line 1.1 fF, against the 0.28 fF of a 2.8 um cell in the estimate, because the drawn cells are 5.2 um tall and their met2 lines couple to each other and to the rails. A miss node carries 4.4 to 5.4 fF, most of it the coupling between the three miss wires that share the channel under the row. The delay line and `ctrl` take 2.96 pJ against 1.5 pJ in the plan. Within one search at tt, the timing rail draws about 55 fJ every 0.25 ns from the discharge pulse to the reset of the line, although the line starts only about 1.2 ns after the bias, and the reset at `done` takes about 0.46 pJ (array bench, current of `vrail_timing` integrated in 0.25 ns steps). A shorter cell, wider spacing of the miss wires with the energizer moved next to the XOR cells, and less energy in the delay line and `ctrl` are each needed, and none is made yet. The row is listed in `signoff/pending` with its figure.
 
 ## Decks with nested drawn rows no longer run on the schematic
 
