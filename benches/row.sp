@@ -115,7 +115,7 @@ vreq_in req_in 0 pwl(
 + 100.1n 0 104n 0 104.1n {vdd} 108n {vdd} 108.1n 0 112n 0 112.1n {vdd} 116n {vdd} 116.1n 0)
 
 * Evaluation ends where the strobe crosses half supply, 3.6 ns after each request, and ml is
-* read there. At ss the slowest single miss (bit 15) is below 0.2 vdd more than 0.6 ns earlier.
+* read there. At ss the slowest single miss (bit 15) is below 0.2 vdd about 0.38 ns earlier.
 vstb_in stb_in 0 pwl(
 + 0 0 27.6n 0 27.7n {vdd} 27.9n {vdd} 28n 0 35.6n 0 35.7n {vdd} 35.9n {vdd} 36n 0 43.6n 0
 + 43.7n {vdd} 43.9n {vdd} 44n 0 51.6n 0 51.7n {vdd} 51.9n {vdd} 52n 0 59.6n 0 59.7n {vdd}

@@ -29,6 +29,7 @@ xdis_out_p dis dis_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 a
 xdis_out_n dis dis_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 17 discharge gates, 17 latch inputs and 70 um of wire
 
 * precharge window, after the discharge has ended
+* The five timer stages are 0.5 um long so that a drawn match line reaches 0.85 vdd by the strobe at ss.
 xpre_d0_p pre_start dis_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the discharge device is off first
 xpre_d0_n pre_start dis_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the discharge device is off first
 xpre_d0b_p pre_start_b pre_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the discharge device is off first

@@ -49,7 +49,7 @@ The word row and the replica row are drawn (`layout/word_row.py`), and every ben
 | standby current, 27 C | 0.5 uA | 0.024 uA | standby, extracted rows |
 | standby current, ff, 85 C (stretch) | 2.0 uA | 1.71 uA | standby, extracted rows |
 
-Lookup bench at every corner, with the word row and the replica row extracted. The last column is the latency of the schematic before the rows were drawn (estimated wire loads, 1.26 um precharge pmos, 0.42 um NOR data devices, 0.45 um precharge timer stages), from the runs recorded with that circuit.
+Lookup bench at every corner, with the word row and the replica row extracted. The last column is the latency of the schematic before the rows were drawn (estimated wire loads, 1.26 um precharge pmos, 0.42 um NOR data devices, 0.45 um precharge timer stages), from the same `signoff sim` command on that circuit (commit 67d66c0).
 
 | Corner | Supply, temperature | Wrong flags | Flipped cells | R | Code | Replica lag | Strobe margin | Margin at code 8 | Latency | Latency, earlier schematic |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The flag latch reads a falling match line as a miss while the line is still well
 
 `layout/word_row.py` draws the XOR cell, the NOR cell and the energizer as cells of their own and builds the word row and the replica row from them, with plain rectangles in `klayout.db` under the kit's ordinary rules. Every cell is 5.2 um tall with the same tracks: the vss rail at the bottom, the sl and slb gate contacts, the match line, the word line, the storage nmos, the storage pmos and the vdd rail on top, and every cell ties its own wells. Bit lines and search lines run vertically on met2. From left to right the row holds the energizer (2.8 um), the precharge pmos with the keeper and clamp (7.3 um), the three XOR cells (5.4 um each) and the thirteen NOR cells (3.4 um each), so bit 15 is farthest from the latch. The three miss wires of the energizer run on met1 in a channel under the row. Every port is labelled on metal in the top cell, and every storage node as `xbitN_d` and `xbitN_db`.
 
-| Cell | Width | Height | Area (`signoff`) |
+| Cell | Width | Height | Area (`signoff run signoff/word_row.toml`) |
 |---|---|---|---|
 | nor_cell | 3.4 um | 5.2 um | 17.8 um2 |
 | xor_cell | 5.4 um | 5.2 um, 6.8 um with its miss wire | 36.9 um2 |
@@ -93,7 +93,7 @@ From `signoff sim signoff/word_row.toml row --corner tt,ss,ff,sf,fs` (extracted 
 
 ### Energy by block group
 
-Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source. Energy per random search at tt, from `signoff sim signoff/towline_cam.toml array --corner tt`, with all sixteen word rows and the replica row extracted, beside the schematic figures from before the rows were drawn:
+Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source. Energy per random search at tt, from `signoff sim signoff/towline_cam.toml array --corner tt`, with all sixteen word rows and the replica row extracted, beside the figures of the same command on the schematic before the rows were drawn (commit 67d66c0):
 
 | Group | Supply | Energy, extracted rows | Share | Earlier schematic |
 |---|---|---|---|---|
@@ -127,7 +127,7 @@ The array rail at ff rose from 0.49 uA on the earlier schematic to 0.68 uA on th
 
 ### Drift
 
-The code is set once, by the calibration after reset. Two decks calibrate at one end of the supply range, move the supply of the core and the logic to the other end over 32 ns, and then search with the code found: single misses in bit 15 straight after exact hits, and exact hits straight after searches that miss in all three energizer bits. From `signoff sim signoff/towline_cam.toml drift_down drift_up --corner CORNER`, with the `drift_down` and `drift_up` rows (no wrong flag, margin at least 150 ps) judged at ff in CI. The ff row comes from the extracted rows of the present circuit. The other rows come from the schematic before the rows were drawn and have not been rerun:
+The code is set once, by the calibration after reset. Two decks calibrate at one end of the supply range, move the supply of the core and the logic to the other end over 32 ns, and then search with the code found: single misses in bit 15 straight after exact hits, and exact hits straight after searches that miss in all three energizer bits. From `signoff sim signoff/towline_cam.toml drift_down drift_up --corner CORNER`, with the `drift_down` and `drift_up` rows (no wrong flag, margin at least 150 ps) judged at ff in CI. The ff row comes from the extracted rows of the present circuit. The other rows come from the same command on the schematic before the rows were drawn (commit 67d66c0) and have not been rerun:
 
 | Corner | 1.98 to 1.62 V: code, margin | 1.62 to 1.98 V: code, margin | Source |
 |---|---|---|---|
