@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic stimulus gds picture lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
+.PHONY: all logic stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
 
-all: logic stimulus gds
+all: logic stimulus gds loads
 
 logic: build/cam_ctrl.vvp
 
@@ -78,12 +78,20 @@ drift-temperature: all
 
 # the word row's layouts, drawn by a script with klayout.db (PYTHON_EXE must import klayout)
 PYTHON_EXE ?= python3
-GDS := $(foreach cell,xor_cell nor_cell energizer word_row replica_row,build/gds/$(cell).gds)
+GDS := $(foreach cell,xor_cell nor_cell energizer word_row replica_row array_top,build/gds/$(cell).gds)
 
 gds: $(GDS)
 
 $(GDS) &: layout/word_row.py
 	$(PYTHON_EXE) layout/word_row.py build/gds
+
+# the lumped words and spine wire of the benches, from a fresh extraction of array_top;
+# signoff compares the result with the committed benches/array_loads.sp
+loads: build/array_loads.sp
+
+build/array_loads.sp: $(GDS) benches/loads.py
+	$(SIGNOFF) extract signoff/word_row.toml array_top
+	$(PYTHON_EXE) benches/loads.py build/extracted/array_top.spice $@
 
 # the committed picture of the drawn row
 picture: build/gds/word_row.gds

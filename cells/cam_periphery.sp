@@ -1,3 +1,5 @@
+.include ../benches/array_loads.sp
+
 .subckt cam_periphery vdd_esl vdd_nsl vdd_write vdd_ctrl vdd_timing vdd_flag vss rst req we
 + key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
@@ -17,15 +19,8 @@ xbias bias_en rst bias vdd_timing vss delay_bias
 xdelay delay_start code0 code1 code2 code3 bias tap vdd_timing vss delay_line
 xstrobe tap stb done vdd_timing vss strobe_driver
 
-* wire load of the lines that span every row or column, 0.1 fF/um
-cw_dis dis vss 7f
-cw_pre pre_b vss 7f
-cw_stb stb vss 7f
-cw_nsl nsl_en vss 7f
-cw_start delay_start vss 2f
-cw_active active vss 7f
-cw_hold we_hold vss 8f
-cw_bias bias vss 3f
+* wire of the lines that span every row or column, from the extracted array_top and the floorplan
+xspine dis stb pre_b active nsl_en we_hold delay_start bias vss spine_loads
 
 * energizer search lines
 xesl0 key0 sl0 slb0 vdd_esl vss esl_driver

@@ -8,13 +8,16 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # heights (um), the same in every cell so that neighbours abut
+# A tile spans from the middle of its vss rail to the middle of its vdd rail, and alternate rows are
+# mirrored, so that neighbours share the rail, its tap strip and the well or implant around it.
 H = 5.2
-Y_PTAP, Y_NTAP = 0.24, 4.87       # tap strips under the rails
+Y_PTAP, Y_NTAP = 0.24, 4.87       # tap strips under the rails, the tile's edges
+PITCH = Y_NTAP - Y_PTAP
 Y_SL = 0.78                       # sl/slb gate contacts, energizer inputs
 Y_B = 1.27                        # search chain and ml track
 Y_WL = 1.96                       # wl track (pre in the replica)
@@ -30,16 +33,34 @@ NWELL_HEAD = 1.82                 # bottom of the energizer's and head's nwell
 Y_HN, Y_HP = 1.27, 2.75           # head: nmos and 0.42 um pmos rows
 Y_HP0 = Y_HP - 0.21               # head: bottom of its pmos
 Y_H1, Y_H2 = 1.76, 2.22           # head: gate contacts between its rows
-MISS_Y = (-0.5, -1.0, -1.5)       # miss tracks below the row; the replica's pre uses -1.0
+MISS_Y = (0.9, 2.45, 4.0)         # met3 tracks of miss0..2 over the xor cells, far apart to cut their coupling
 
 # columns of a bit cell (um)
 C = (0.3, 1.0, 1.7, 2.4, 3.1)     # diffusion contacts c0..c4
 G = (0.65, 1.35, 2.05, 2.75)      # gates g1..g4
 XR = (3.66, 4.01, 4.36, 4.71, 5.06)  # xor pass section: c5 g5 c6 g6 c7
-W_BIT, W_XOR, W_ENERGIZER, W_HEAD, W_PRE = 3.4, 5.4, 2.8, 7.3, 1.4
-DX = 0.05                         # energizer, head and pre inverter: their pmos 0.18 in from the nwell's edge
+W_BIT, W_XOR, W_ENERGIZER, W_HEAD = 3.4, 5.4, 3.0, 7.3
+DX = 0.05                         # energizer and head: their pmos 0.18 in from the nwell's edge
+X_SPINE = {"active": 1.35, "vdd": 2.0, "pre_b": 3.0, "vss": 4.0}  # head's met2 spines, before DX
+X_PRE = (0.5, 0.85, 1.2)          # replica's pre inverter in its first energizer bit: vss/vdd, gate, pre
 X_SL, X_SLB = 1.2, 2.2            # nor cell's sl and slb lines
 W_DATA = 0.64                     # nor cell's data devices, wider than its search devices
+
+
+DRAWN = {}
+
+
+def once(build):
+    """Draw a cell once in a layout and hand back the same drawing after that."""
+    def cached(layout, *args):
+        # the layout is kept with its cells, so that its id is never handed to another
+        _, cells = DRAWN.setdefault(id(layout), (layout, {}))
+        key = (build.__name__, args)
+        if key not in cells:
+            cells[key] = build(layout, *args)
+        return cells[key]
+    cached.__name__ = build.__name__
+    return cached
 
 
 class Drawing:
@@ -59,8 +80,9 @@ class Drawing:
     def text(self, layer, name, x, y):
         self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(name, x + self.dx, y))
 
-    def place(self, child, x, y=0.0):
-        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(x, y)))
+    def place(self, child, x, y=0.0, mirrored=False):
+        trans = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans))
 
     # devices
     def diffusion(self, x0, x1, y, w):
@@ -98,6 +120,11 @@ class Drawing:
         self.box("met1", x - 0.165, y - 0.13, x + 0.165, y + 0.13)
         self.box("met2", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
 
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.1)
+        self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        self.square("met3", x, y, 0.165)
+
     # wires
     def li(self, x0, y0, x1, y1):
         """A li1 wire 0.17 wide between two points on one axis."""
@@ -109,13 +136,16 @@ class Drawing:
     def met2(self, x0, y0, x1, y1):
         self.wire("met2", x0, y0, x1, y1, 0.13)
 
+    def met3(self, x0, y0, x1, y1):
+        self.wire("met3", x0, y0, x1, y1, 0.15)
+
     def track(self, y, x0, x1, half=0.13):
         """A met1 track across a cell, ending flush with its sides so that it joins the neighbours'."""
         self.box("met1", x0, y - half, x1, y + half)
 
     def column(self, x):
-        """A met2 line from the bottom of a cell to its top."""
-        self.box("met2", x - 0.13, 0, x + 0.13, H)
+        """A met2 line over the tile's whole pitch, so that stacked tiles join it."""
+        self.box("met2", x - 0.13, Y_PTAP, x + 0.13, Y_NTAP)
 
     def wire(self, layer, x0, y0, x1, y1, half):
         if y0 == y1:
@@ -131,17 +161,18 @@ class Drawing:
         self.dx = shift
 
     def draw_rails(self, width, nwell_bottom, nwell_right):
-        self.box("met1", 0, 0, width, 0.48)
-        self.box("met1", 0, 4.62, width, 5.1)
+        # rails, taps and implants symmetric about the tile's edges, where a mirrored neighbour lays its own
+        self.box("met1", 0, Y_PTAP - 0.24, width, Y_PTAP + 0.24)
+        self.box("met1", 0, Y_NTAP - 0.24, width, Y_NTAP + 0.24)
         self.strip(width, Y_PTAP)
-        self.box("psdm", 0, -0.03, width, 0.51)
+        self.box("psdm", 0, Y_PTAP - 0.27, width, Y_PTAP + 0.27)
         if nwell_bottom is None:
-            self.box("nsdm", 0, 0.51, width, NWELL_BIT)
+            self.box("nsdm", 0, Y_PTAP + 0.27, width, NWELL_BIT)
             return
         self.strip(width, Y_NTAP)
-        self.box("nsdm", 0, 4.59, width, H)
-        self.box("psdm", 0, nwell_bottom, width, 4.59)
-        self.box("nsdm", 0, 0.51, width, nwell_bottom)
+        self.box("nsdm", 0, Y_NTAP - 0.28, width, Y_NTAP + 0.28)
+        self.box("psdm", 0, nwell_bottom, width, Y_NTAP - 0.28)
+        self.box("nsdm", 0, Y_PTAP + 0.27, width, nwell_bottom)
         self.box("nwell", 0, NWELL_BIT, width, H)
         self.box("nwell", 0, nwell_bottom, nwell_right or width, H)
 
@@ -195,6 +226,7 @@ def storage(cell, width):
     cell.text("met1", "wl", 0.2, Y_WL)
 
 
+@once
 def nor_cell(layout):
     cell = Drawing(layout, "nor_cell")
     storage(cell, W_BIT)
@@ -253,6 +285,7 @@ def xor_pass(cell, shared_gates):
         cell.gate(g6, 0.15, Y_A - 0.34, Y_P + 0.34)
 
 
+@once
 def xor_cell(layout):
     cell = Drawing(layout, "xor_cell")
     storage(cell, W_XOR)
@@ -266,16 +299,17 @@ def xor_cell(layout):
     cell.mcon(g6, Y_D)
     cell.mcon(c6, Y_A)
     cell.via(c6, Y_A)
-    cell.met2(c6, Y_A, c6, MISS_Y[-1])
-    cell.text("met2", "miss", c6, 0.0)
+    cell.text("met2", "miss", c6, Y_A)
     return cell
 
 
+@once
 def energizer(layout):
-    """Three series pmos w=1.68 from vdd to en, three nmos from en to vss; inputs on met2 below."""
+    """Three series pmos w=1.68 from vdd to en, three nmos from en to vss; inputs on met2 stubs."""
     cell = Drawing(layout, "energizer")
     cell.dx = DX
-    cell.rails(W_ENERGIZER, NWELL_HEAD)
+    # the nwell stops 0.34 short of the first xor cell's nmos
+    cell.rails(W_ENERGIZER, NWELL_HEAD, W_ENERGIZER - 0.2)
     x = (0.3, 0.65, 1.0, 1.35, 1.7, 2.05, 2.4)  # c0 g0 c1 g1 c2 g2 c3
     yp = 2.1 + 0.84
     cell.diffusion(x[0], x[6], yp, 1.68)
@@ -289,25 +323,29 @@ def energizer(layout):
     cell.contact(x[6], Y_B)
     cell.mcon(x[2], Y_H1)
     cell.mcon(x[6], Y_H1)
-    cell.met1(x[2], Y_H1, W_ENERGIZER - DX - 0.145, Y_H1)
+    cell.met1(0.145 - DX, Y_H1, x[6], Y_H1)  # en out to the head on the left
     cell.text("met1", "en", x[6], Y_H1)
     for n, xg in enumerate(x[1::2]):
         cell.gate(xg, 0.15, Y_SL, yp + 0.84 + 0.13)
         cell.poly_contact(xg, Y_SL)
         cell.mcon(xg, Y_SL)
         cell.via(xg, Y_SL)
-        cell.met2(xg, Y_SL, xg, MISS_Y[-1])
-        cell.text("met2", f"miss{n}", xg, 0.0)
+        cell.text("met2", f"miss{n}", xg, Y_SL)
     cell.text("met1", "vdd", 0.3, Y_NTAP)
     cell.text("met1", "vss", 0.3, Y_PTAP)
     return cell
 
 
+def energizer_gate(bit):
+    return W_HEAD + DX + 0.65 + 0.7 * bit
+
+
+@once
 def row_head(layout):
     """Clamp nand and nmos, precharge pmos, keeper inverter and weak keeper: the row's left end."""
     cell = Drawing(layout, "row_head")
     cell.dx = DX
-    cell.rails(W_HEAD, NWELL_HEAD, W_HEAD - 0.4)
+    cell.rails(W_HEAD, NWELL_HEAD)
     # clamp nand, x 0..2.0: pmos en_b | en | vdd | active | en_b, nmos en_b | en | clamp_s | active | vss
     cell.diffusion(0.3, 1.7, Y_HP, 0.42)
     cell.diffusion(0.3, 1.7, Y_HN, 0.42)
@@ -323,8 +361,8 @@ def row_head(layout):
     cell.text("met1", "active", 1.35, Y_H2)
     cell.mcon(0.3, Y_HP)
     cell.mcon(1.7, Y_HP)
-    # en from the energizer to the nand and to both precharge sources
-    cell.met1(0.145 - DX, Y_H1, 3.7, Y_H1)
+    # en from the energizer on the right to the nand and to both precharge sources
+    cell.met1(0.65, Y_H1, W_HEAD - DX - 0.145, Y_H1)
     # precharge pmos, two fingers of 1.26, x 2..4.0: en | pre_b | ml | pre_b | en
     yp = Y_HP0 + 0.63
     cell.diffusion(2.3, 3.7, yp, 1.26)
@@ -364,12 +402,24 @@ def row_head(layout):
     cell.via(k + 1.7, Y_HP)
     cell.met1(0.3, Y_HP, k + 1.7, Y_HP)  # en_b
     cell.track(Y_HN, 3.0, W_HEAD - DX)  # ml
+    # spines on met2 over the pitch, joined by the rows above and below
+    for name, x in X_SPINE.items():
+        cell.column(x)
+    cell.via(X_SPINE["active"], Y_H2)
+    cell.via(X_SPINE["pre_b"], Y_PB)
+    cell.via(X_SPINE["vdd"], Y_NTAP)
+    cell.via(X_SPINE["vss"], Y_PTAP)
     return cell
 
 
-def rep_xor(layout):
-    """An energizer bit of the replica: its four pass devices, off, on sl and slb."""
-    cell = Drawing(layout, "rep_xor")
+@once
+def rep_xor(layout, with_pre=False):
+    """An energizer bit of the replica: its four pass devices, off, on sl and slb.
+
+    The first one also holds the replica's pre = not pre_b (pmos w=0.84, nmos w=0.42) where a
+    word's bit has its storage.
+    """
+    cell = Drawing(layout, "rep_xor_pre" if with_pre else "rep_xor")
     cell.rails(W_XOR, NWELL_BIT)
     _, g5, c6, g6, _ = XR
     xor_pass(cell, False)
@@ -381,9 +431,25 @@ def rep_xor(layout):
         cell.gate(xg, 0.15, Y_WL, Y_A + 0.34)  # nmos gates to vss
         cell.poly_contact(xg, Y_WL)
     cell.li(g5, Y_WL, g6, Y_WL)
+    if not with_pre:
+        return cell
+    supply, gate, out = X_PRE
+    y_pmos, y_gate = Y_P, 3.0
+    cell.diffusion(supply, out, Y_A, 0.42)
+    cell.diffusion(supply, out, y_pmos, 0.84)
+    cell.contact(supply, Y_A, li_down=Y_PTAP)
+    cell.contact(supply, y_pmos, 0.84, li_up=Y_NTAP)
+    cell.contact(out, Y_A, li_down=Y_WL)
+    cell.contact(out, y_pmos, 0.84, li_down=Y_A)
+    cell.gate(gate, 0.15, Y_A - 0.34, y_pmos + 0.55)
+    cell.poly_contact(gate, y_gate)
+    cell.mcon(gate, y_gate)
+    cell.met1(gate, y_gate, gate, Y_PB)  # pre_b arrives on met1 over the head and energizer
+    cell.mcon(out, Y_WL)
     return cell
 
 
+@once
 def rep_nor(layout, last=False):
     """A match-line bit of the replica: search devices, data devices off, and chargers for bits 3-14."""
     cell = Drawing(layout, "rep_bit15" if last else "rep_nor")
@@ -425,104 +491,73 @@ def rep_nor(layout, last=False):
     return cell
 
 
-def pre_inverter(layout):
-    """The replica's pre = not pre_b: pmos w=0.84, nmos w=0.42."""
-    cell = Drawing(layout, "pre_inv")
-    cell.dx = DX
-    cell.rails(W_PRE, NWELL_HEAD)
-    yp = Y_HP0 + 0.42
-    cell.diffusion(0.3, 1.0, yp, 0.84)
-    cell.diffusion(0.3, 1.0, Y_HN, 0.42)
-    cell.contact(0.3, Y_HN, li_up=yp)
-    cell.contact(0.3, yp, 0.84)
-    cell.contact(1.0, yp, 0.84, li_up=Y_NTAP)
-    cell.contact(1.0, Y_HN, li_down=Y_PTAP)
-    cell.gate(0.65, 0.15, Y_HN - 0.34, Y_PB)
-    cell.poly_contact(0.65, Y_PB)
-    cell.mcon(0.65, Y_PB)
-    cell.mcon(0.3, Y_HN)
-    cell.via(0.3, Y_HN)
-    cell.met2(0.3, Y_HN, 0.3, MISS_Y[1])
-    cell.via(0.3, MISS_Y[1])
-    return cell
-
-
 def xor_x(bit):
-    return W_ENERGIZER + W_HEAD + bit * W_XOR
+    return W_HEAD + W_ENERGIZER + bit * W_XOR
 
 
 def nor_x(bit):
     return xor_x(3) + (bit - 3) * W_BIT
 
 
+@once
 def word_row(layout):
     cell = Drawing(layout, "word_row")
-    cell.place(energizer(layout), 0)
-    cell.place(row_head(layout), W_ENERGIZER)
+    cell.place(row_head(layout), 0)
+    cell.place(energizer(layout), W_HEAD)
     xor, nor = xor_cell(layout), nor_cell(layout)
     for bit in range(3):
         cell.place(xor, xor_x(bit))
     for bit in range(3, 16):
         cell.place(nor, nor_x(bit))
-    # miss wires from the bits to the energizer's inputs
+    # miss wires from the bits to the energizer's inputs, on met3 over the xor cells
     for bit, y in enumerate(MISS_Y):
-        start, end = DX + 0.65 + 0.7 * bit, xor_x(bit) + XR[2]
-        cell.via(start, y)
-        cell.via(end, y)
-        cell.met1(start, y, end, y, 0.13)
-    cell.track(Y_B, xor_x(0), xor_x(3))  # ml over the xor cells
+        gate, miss = energizer_gate(bit), xor_x(bit) + XR[2]
+        cell.met2(gate, Y_SL, gate, y)
+        cell.met2(miss, Y_A, miss, y)
+        cell.via2(gate, y)
+        cell.via2(miss, y)
+        cell.met3(gate, y, miss, y)
+    cell.track(Y_B, W_HEAD, xor_x(3))  # ml over the energizer and the xor cells
     labels(cell, True)
     return cell
 
 
+@once
 def replica_row(layout):
     cell = Drawing(layout, "replica_row")
-    cell.place(pre_inverter(layout), -W_PRE)
-    cell.place(energizer(layout), 0)
-    cell.place(row_head(layout), W_ENERGIZER)
-    bit = rep_xor(layout)
-    for n in range(3):
-        cell.place(bit, xor_x(n))
+    cell.place(row_head(layout), 0)
+    cell.place(energizer(layout), W_HEAD)
+    cell.place(rep_xor(layout, True), xor_x(0))
+    for n in (1, 2):
+        cell.place(rep_xor(layout), xor_x(n))
     bit = rep_nor(layout)
     for n in range(3, 15):
         cell.place(bit, nor_x(n))
-    cell.place(rep_nor(layout, last=True), nor_x(15))
+    cell.place(rep_nor(layout, True), nor_x(15))
     # energizer inputs to vss
-    y = MISS_Y[0]
-    for n in range(3):
-        cell.via(DX + 0.65 + 0.7 * n, y)
-    cell.met1(DX + 0.65, y, DX + 2.05, y, 0.13)
-    cell.box("met1", DX + 0.87, y, DX + 1.13, 0.2)
-    # pre: from the inverter under the row, up at the head's right end, along the wl track
-    riser = W_ENERGIZER + W_HEAD - 0.3
-    cell.met1(-W_PRE + DX + 0.3, MISS_Y[1], riser, MISS_Y[1], 0.13)
-    cell.via(riser, MISS_Y[1])
-    cell.met2(riser, MISS_Y[1], riser, Y_WL)
-    cell.via(riser, Y_WL)
-    cell.track(Y_WL, riser, nor_x(3), 0.145)
-    cell.text("met1", "pre", riser, Y_WL)
-    # pre_b from the inverter's gate to the precharge gate
-    cell.met1(-W_PRE + DX + 0.65, Y_PB, W_ENERGIZER + DX + 2.65, Y_PB)
-    cell.track(Y_B, xor_x(0), xor_x(3))  # ml over the energizer bits
+    first, last = energizer_gate(0), energizer_gate(2)
+    cell.met1(first, Y_SL, last, Y_SL)
+    cell.box("met1", first + 0.22, Y_PTAP, first + 0.48, Y_SL)
+    # pre_b from the precharge gates to the pre inverter, pre along the wl track
+    cell.met1(DX + 3.35, Y_PB, xor_x(0) + X_PRE[1], Y_PB)
+    cell.track(Y_WL, xor_x(0) + X_PRE[2], nor_x(3), 0.145)
+    cell.text("met1", "pre", xor_x(1), Y_WL)
+    cell.track(Y_B, W_HEAD, xor_x(3))  # ml over the energizer and the energizer bits
     labels(cell, False)
     return cell
 
 
 def labels(cell, with_storage):
     """The row's ports, and in the word row the storage nodes of every bit."""
-    head = W_ENERGIZER + DX
     cell.text("met1", "vdd", 0.3, Y_NTAP)
     cell.text("met1", "vss", 0.3, Y_PTAP)
-    cell.text("met1", "ml", head + 6.0, Y_B)
-    cell.text("met1", "pre_b", head + 2.65, Y_PB)
-    cell.text("met1", "active", head + 1.35, Y_H2)
+    cell.text("met1", "ml", DX + 6.0, Y_B)
+    cell.text("met1", "pre_b", DX + 2.65, Y_PB)
+    cell.text("met1", "active", DX + 1.35, Y_H2)
     if with_storage:
         cell.text("met1", "wl", xor_x(0) + 0.2, Y_WL)
     for bit in range(16):
-        if bit < 3:
-            x0, sl, slb = xor_x(bit), XR[0], XR[4]
-        else:
-            x0, sl, slb = nor_x(bit), X_SL, X_SLB
+        x0, sl, slb = column_x(bit)
         cell.text("met2", f"sl{bit}", x0 + sl, 2.3)
         cell.text("met2", f"slb{bit}", x0 + slb, 2.3)
         if with_storage:
@@ -532,10 +567,51 @@ def labels(cell, with_storage):
             cell.text("li", f"xbit{bit}_db", x0 + C[3], Y_A)
 
 
+def column_x(bit):
+    """A bit cell's left edge and its sl and slb columns within it."""
+    if bit < 3:
+        return xor_x(bit), XR[0], XR[4]
+    return nor_x(bit), X_SL, X_SLB
+
+
+# the top of the array: words 13 to 15 and the replica, word k mirrored where k is odd
+ARRAY_TOP = (("word", 13), ("word", 14), ("word", 15), ("replica", 16))
+
+
+def tile_y(tile, y):
+    """Where a row's own y lands in array_top; tile 0 starts at 0."""
+    number = ARRAY_TOP[tile][1]
+    if number % 2:
+        return tile * PITCH + Y_NTAP - y
+    return tile * PITCH - Y_PTAP + y
+
+
+@once
+def array_top(layout):
+    cell = Drawing(layout, "array_top")
+    rows = {"word": word_row(layout), "replica": replica_row(layout)}
+    for tile, (kind, number) in enumerate(ARRAY_TOP):
+        cell.place(rows[kind], 0, tile_y(tile, 0), mirrored=number % 2 == 1)
+        name = f"ml{number}" if kind == "word" else "rml"
+        cell.text("met1", name, DX + 6.0, tile_y(tile, Y_B))
+        if kind == "word":
+            cell.text("met1", f"wl{number}", xor_x(0) + 0.2, tile_y(tile, Y_WL))
+    middle = tile_y(1, 2.3)
+    cell.text("met1", "vdd", 0.3, tile_y(1, Y_NTAP))
+    cell.text("met1", "vss", 0.3, tile_y(1, Y_PTAP))
+    cell.text("met1", "pre_b", DX + 2.65, tile_y(1, Y_PB))
+    cell.text("met1", "active", DX + 1.35, tile_y(1, Y_H2))
+    for bit in range(16):
+        x0, sl, slb = column_x(bit)
+        for name, x in ((f"sl{bit}", sl), (f"slb{bit}", slb), (f"bl{bit}", C[0]), (f"blb{bit}", C[4])):
+            cell.text("met2", name, x0 + x, middle)
+    return cell
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (xor_cell, nor_cell, energizer, word_row, replica_row):
+    for build in (xor_cell, nor_cell, energizer, word_row, replica_row, array_top):
         layout = db.Layout()
         layout.dbu = 0.001
         build(layout)
