@@ -8,7 +8,8 @@ xreq_buf_n go req_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xrst_in_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 xrst_in_n rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
-* discharge pulse, ended by three slow stages
+* dis pulse, ended by three slow stages
+* The row clamps hold every match line at ground until active rises, so dis only resets the flags.
 xdis_d1_p dis_t1 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
 xdis_d1_n dis_t1 go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
 xdis_d2_p dis_t2 dis_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the pulse width
@@ -23,19 +24,19 @@ xdis_rst_pa dis_and dis_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xdis_rst_pb dis_and rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rst holds the discharge on
 xdis_rst_na dis_and dis_n dis_rst_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rst holds the discharge on
 xdis_rst_nb dis_rst_s rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rst holds the discharge on
-xdis_mid_p dis_mid_b dis_and vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
-xdis_mid_n dis_mid_b dis_and vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xdis_out_p dis dis_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.2 ps=10.2 ; 17 discharge gates, 17 latch inputs and 70 um of wire, 0.18 long to cut idle leakage at ff
-xdis_out_n dis dis_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 17 discharge gates, 17 latch inputs and 70 um of wire
+xdis_mid_p dis_mid_b dis_and vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
+xdis_mid_n dis_mid_b dis_and vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; taper to the output stage
+xdis_out_p dis dis_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 17 latch resets of 0.42 um and 30 fF of spine, 0.18 long to cut idle leakage at ff
+xdis_out_n dis dis_mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 17 latch resets of 0.42 um and 30 fF of spine
 
-* precharge window, after the discharge has ended
+* precharge window, after the dis pulse has ended
 * The five timer stages are 0.5 um long so that a drawn match line reaches 0.85 vdd by the strobe at ss.
-xpre_d0_p pre_start dis_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the discharge device is off first
-xpre_d0_n pre_start dis_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the discharge device is off first
-xpre_d0b_p pre_start_b pre_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the discharge device is off first
-xpre_d0b_n pre_start_b pre_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the discharge device is off first
-xpre_d0c_p pre_go pre_start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the discharge device is off first
-xpre_d0c_n pre_go pre_start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the discharge device is off first
+xpre_d0_p pre_start dis_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap after the discharge pulse, sets the start of the window
+xpre_d0_n pre_start dis_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap after the discharge pulse, sets the start of the window
+xpre_d0b_p pre_start_b pre_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap after the discharge pulse, sets the start of the window
+xpre_d0b_n pre_start_b pre_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap after the discharge pulse, sets the start of the window
+xpre_d0c_p pre_go pre_start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap after the discharge pulse, sets the start of the window
+xpre_d0c_n pre_go pre_start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap after the discharge pulse, sets the start of the window
 xpre_d1_p pre_t1 pre_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
 xpre_d1_n pre_t1 pre_go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
 xpre_d2_p pre_t2 pre_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the window
@@ -54,16 +55,12 @@ xpre_gate_nb pre_gate_s1 pre_end_b pre_gate_s2 vss sky130_fd_pr__nfet_01v8 w=0.8
 xpre_gate_nc pre_gate_s2 rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low for the window, held high by rst
 xpre_mid_p pre_mid_b pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; taper to the output stage, 0.18 long to cut idle leakage at ff
 xpre_mid_n pre_mid_b pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xpre_out_p pre_b pre_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 17 precharge gates and 70 um of wire
-xpre_out_n pre_b pre_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; falling edge opens the precharge window
+xpre_out_p pre_b pre_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 17 precharge gates of 2.52 um and 30 fF of spine, rising edge ends the window
+xpre_out_n pre_b pre_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 17 precharge gates of 2.52 um and 30 fF of spine, falling edge opens the window
 
-* evaluate set pulse, after pre_b is back up
-xeval_d0_p eval_e1 pre_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the precharge device is off first
-xeval_d0_n eval_e1 pre_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the precharge device is off first
-xeval_d1_p eval_go_b eval_e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the precharge device is off first
-xeval_d1_n eval_go_b eval_e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the precharge device is off first
-xeval_d1b_p eval_go eval_go_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gap so the precharge device is off first
-xeval_d1b_n eval_go eval_go_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gap so the precharge device is off first
+* evaluate set pulse, one stage after the end of the precharge window
+xeval_in_p eval_go pre_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; the load on pre_end_b that the timer was set with
+xeval_in_n eval_go pre_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the load on pre_end_b that the timer was set with
 xeval_d2_p eval_t1 eval_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, the set pulse must outlast the latch flip
 xeval_d2_n eval_t1 eval_go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, the set pulse must outlast the latch flip
 xeval_d3_p eval_t2 eval_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, the set pulse must outlast the latch flip
@@ -72,26 +69,26 @@ xeval_d4_p eval_t3 eval_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.12
 xeval_d4_n eval_t3 eval_t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, the set pulse must outlast the latch flip
 xeval_set_pa set_b eval_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulse on the rising edge only
 xeval_set_pb set_b eval_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulse on the rising edge only
-xeval_set_na set_b eval_go eval_set_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; pulse on the rising edge only
-xeval_set_nb eval_set_s eval_t3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; pulse on the rising edge only
+xeval_set_na set_b eval_go eval_set_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; timed edge, drives the nsl_en pull-up
+xeval_set_nb eval_set_s eval_t3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; timed edge, drives the nsl_en pull-up
 
 * nsl_en latch, cleared by done or rst
+* nsl_en is the latch's own node, so the set pulse raises it in one stage, about when pre_b rises,
+* and the search lines follow two stages later, once the precharge devices are off.
 xclear_pa reset_b done clear_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 xclear_pb clear_s rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 xclear_na reset_b done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xclear_nb reset_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xlatch_q_pa q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
-xlatch_q_pb q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
-xlatch_q_na q set_b latch_q_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
-xlatch_q_nb latch_q_s q_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
+xnsl_set_p nsl_en set_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; 13 footers of 1.0 um, 26 pull-ups of 0.42 um and 12 fF of wire, search lines at half supply 0.29 ns after pre_b at ss, 0.18 long to cut idle leakage at ff
+xnsl_hold_p nsl_en q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the line after the set pulse, 0.18 long to cut idle leakage at ff
+xnsl_na nsl_en set_b nsl_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge after the strobe
+xnsl_nb nsl_s q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge after the strobe
 xlatch_qb_pa q_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
-xlatch_qb_pb q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
+xlatch_qb_pb q_b nsl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
 xlatch_qb_na q_b reset_b latch_qb_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
-xlatch_qb_nb latch_qb_s q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
-xnsl_mid_p nsl_mid_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
-xnsl_mid_n nsl_mid_b q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xnsl_out_p nsl_en nsl_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.2 ps=10.2 ; 26 nand inputs and 50 um of wire, 0.18 long to cut idle leakage at ff
-xnsl_out_n nsl_en nsl_mid_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 26 nand inputs and 50 um of wire
+xlatch_qb_nb latch_qb_s nsl_en vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
+xlatch_q_p q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; copy of nsl_en for the delay-line start
+xlatch_q_n q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of nsl_en for the delay-line start
 
 * search in flight, set by the discharge pulse and cleared by done or rst
 xarm_pa armed dis_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cross-coupled nand
@@ -121,8 +118,8 @@ xstart_out_n delay_start start_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad
 * bias and the row clamps follow the search in flight
 xbias_in_p bias_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; drives two output stages
 xbias_in_n bias_n armed vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drives two output stages
-xactive_p active bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; 17 clamp nand inputs and 70 um of wire, 0.18 long to cut idle leakage at ff
-xactive_n active bias_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 17 clamp nand inputs and 70 um of wire
+xactive_p active bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 17 clamp nand inputs of 0.84 um and 30 fF of spine, 0.18 long to cut idle leakage at ff
+xactive_n active bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; return edge after done
 xbias_out_p bias_en bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one bias block, 0.18 long to cut idle leakage at ff
 xbias_out_n bias_en bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one bias block
 
@@ -147,7 +144,7 @@ xhold_mid_p hold_mid_b hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xhold_mid_n hold_mid_b hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; taper to the output stage
 xhold_mid2_p hold_mid_c hold_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
 xhold_mid2_n hold_mid_c hold_mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xhold_out_p we_hold hold_mid_c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 32 bit-line driver gates and 60 um of wire, 0.18 long to cut idle leakage at ff
-xhold_out_n we_hold hold_mid_c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 32 bit-line driver gates and 60 um of wire
+xhold_out_p we_hold hold_mid_c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 64 bit-line driver gates, 67 um in all, and 60 um of wire, 0.18 long to cut idle leakage at ff
+xhold_out_n we_hold hold_mid_c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 64 bit-line driver gates, 67 um in all, and 60 um of wire
 
 .ends ctrl
