@@ -24,27 +24,28 @@ xn9 kick kick_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 
 * reference gate
 * Two stacked nmos diodes set the reference gate near two thresholds, so the reference
-* current follows the supply only through the small overdrive of the diodes.
+* current follows the supply only through the small overdrive of the diodes, and it rises
+* where the thresholds are high, which offsets part of the slower inverters at ss.
 xp20 feed disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch on the supply side, so its gate swing does not couple into the gate
-xp22 gate vss feed vdd sky130_fd_pr__pfet_01v8 w={WF} l={LF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long feed, a few uA
-xn21 gate gate stack vss sky130_fd_pr__nfet_01v8 w={WD} l={LD} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; upper diode
-xn22 stack stack vss vss sky130_fd_pr__nfet_01v8 w={WD} l={LD} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lower diode
+xp22 gate vss feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long feed, a few uA into the diodes even at 1.62 V
+xn21 gate gate stack vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper diode, low threshold so two of them leave the feed headroom at 1.62 V
+xn22 stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower diode, low threshold so two of them leave the feed headroom at 1.62 V
 xp23 kick_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 xp25 kick_n kick_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 xn23 kick_n enable kick_n_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair, full swing in a short pulse
 xn26 kick_n_stack kick_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair, full swing in a short pulse
-xp24 gate kick_n vdd vdd sky130_fd_pr__pfet_01v8 w={WK} l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lifts the gate at enable, the diodes then pull it down to its level
+xp24 gate kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lifts the gate at enable, the diodes then pull it down to its level
 xn24 gate disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps the gate when disabled
 xn25 stack disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps the stack node when disabled
 
 * reference
-xn10 mirror gate vss vss sky130_fd_pr__nfet_01v8 w={WR} l={LR} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reference
-xp10 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w={WM} l={LM} ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pmos diode
+xn10 mirror gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reference, long so its gate at two diode drops gives about 25 uA at tt
+xp10 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; pmos diode, wide enough to keep the reference device saturated at 1.62 V
 xp11 mirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the diode off when disabled
-xn11 mirror kick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulls the diode on at enable
+xn11 mirror kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the diode on at enable, narrow so the bias does not overshoot at ff
 
 * output
-xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w={WO} l={LM} ad=0.638 as=0.638 pd=4.98 ps=4.98 ; output mirror
+xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.18 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; 4.8 times the pmos diode, so the reference branch draws a fifth of the output
 xn12 bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nmos diode, same length as the starved devices
 xn13 bias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps bias when disabled
 
