@@ -13,7 +13,7 @@ xstrobe out stb done vdd vss strobe_driver
 xload stb vdd_load vss flag_load
 cw_start start vss 2f
 cw_bias bias vss 3f
-cw_stb stb vss 7f
+cw_stb stb vss 13.65f
 cw_dis dis vss 60f
 cw_pre pre_b vss 80f
 cw_nsl nsl_en vss 90f
@@ -144,7 +144,7 @@ let settled = first15 - 100e-12
 meas tran bias_final find v(xpath15.bias) at=settled
 let bias_error_pct = 100*abs(bias_final - bias_start)/bias_final
 
-* timing rail per search at code 5, the second search
+* timing rail of the sixteen paths, the second search
 meas tran charge5 integ i(vsupply) from=9n to=17n
 let e_all_pj = -charge5*vsup*1e12
 

@@ -19,10 +19,10 @@ xn7 delay7 delay6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * pulse
 xp20 pulse_n in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; quick reset when in falls
 xp21 pulse_n delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; ends the pulse with a sharp fall
-xn20 pulse_n in pulse_stack vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; late input on top, fast fall, wide enough to make up for the long stb pull-up
-xn21 pulse_stack delay5 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; in series with the input device
-xp22 stb pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; drives the flag latch line, 0.16 long cuts its idle leakage fourfold at ff
-xn22 stb pulse_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the flag latch line
+xn20 pulse_n in pulse_stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; late input on top, fast fall
+xn21 pulse_stack delay5 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; in series with the input device
+xp22 stb pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.16 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 17 latch inputs and 23.65 fF of spine, 0.16 long cuts its idle leakage fourfold at ff
+xn22 stb pulse_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 17 latch inputs and 23.65 fF of spine
 
 * done
 xp23 late_n in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
