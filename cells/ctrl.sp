@@ -24,10 +24,10 @@ xdis_rst_pa dis_and dis_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xdis_rst_pb dis_and rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rst holds the discharge on
 xdis_rst_na dis_and dis_n dis_rst_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rst holds the discharge on
 xdis_rst_nb dis_rst_s rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rst holds the discharge on
-xdis_mid_p dis_mid_b dis_and vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xdis_mid_n dis_mid_b dis_and vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; taper to the output stage
-xdis_out_p dis dis_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 17 latch resets of 0.42 um and 30 fF of spine, 0.18 long to cut idle leakage at ff
-xdis_out_n dis dis_mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 17 latch resets of 0.42 um and 30 fF of spine
+xdis_mid_p dis_mid_b dis_and vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; taper to the output stage
+xdis_mid_n dis_mid_b dis_and vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; taper to the output stage
+xdis_out_p dis dis_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; full swing inside the short pulse at ss, 17 latch resets and 24 fF of spine, 0.18 long to cut idle leakage at ff
+xdis_out_n dis dis_mid_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 17 latch resets and 24 fF of spine
 
 * precharge window, after the dis pulse has ended
 * The five timer stages are 0.5 um long so that a drawn match line reaches 0.85 vdd by the strobe at ss.
