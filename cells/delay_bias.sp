@@ -27,7 +27,7 @@ xn9 kick kick_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * current follows the supply only through the small overdrive of the diodes, and it rises
 * where the thresholds are high, which offsets part of the slower inverters at ss.
 xp20 feed disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch on the supply side, so its gate swing does not couple into the gate
-xp22 gate vss feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long feed, a few uA into the diodes even at 1.62 V
+xp22 gate vss feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long feed, a few uA into the diodes even at 1.62 V
 xn21 gate gate stack vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper diode, low threshold so two of them leave the feed headroom at 1.62 V
 xn22 stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower diode, low threshold so two of them leave the feed headroom at 1.62 V
 xp23 kick_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
@@ -45,7 +45,7 @@ xp11 mirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.
 xn11 mirror kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the diode on at enable, narrow so the bias does not overshoot at ff
 
 * output
-xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.18 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; 4.8 times the pmos diode, so the reference branch draws a fifth of the output
+xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.18 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; 4.4 times the pmos diode, so the reference branch draws under a quarter of the output
 xn12 bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nmos diode, same length as the starved devices
 xn13 bias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps bias when disabled
 
