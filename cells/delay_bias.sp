@@ -39,14 +39,14 @@ xn24 gate disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xn25 stack disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps the stack node when disabled
 
 * reference
-xn10 mirror gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reference, long so its gate at two diode drops gives about 25 uA at tt
-xp10 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; pmos diode, wide enough to keep the reference device saturated at 1.62 V
+xn10 mirror gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reference, long so that its gate at two diode drops draws little
+xp10 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; pmos diode
 xp11 mirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the diode off when disabled
-xn11 mirror kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the diode on at enable, narrow so the bias does not overshoot at ff
+xn11 mirror kick vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; pulls the diode on at enable, sized between a slow first step at ss and an overshoot at ff
 
 * output
-xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.18 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; 4.4 times the pmos diode, so the reference branch draws under a quarter of the output
-xn12 bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nmos diode, same length as the starved devices
+xp12 bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.18 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; output mirror
+xn12 bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nmos diode, longer than the starved devices but in their length bin, so the stages carry 1.5 times its current per width
 xn13 bias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps bias when disabled
 
 .ends
