@@ -7,7 +7,7 @@ delay line with bias and strobe driver, every code, three searches
 * macro, and the path's own done ends its bias and start.
 .subckt timing_path rst req code0 code1 code2 code3 start bias_en stb done vdd vdd_ctrl vdd_load vss
 xctrl rst req done vss dis pre_b nsl_en start bias_en active we_hold vdd_ctrl vss ctrl
-xbias bias_en rst bias vdd vss delay_bias
+xbias bias_en out rst bias vdd vss delay_bias
 xline start code0 code1 code2 code3 bias out vdd vss delay_line
 xstrobe out stb done vdd vss strobe_driver
 xload stb vdd_load vss flag_load
@@ -200,7 +200,7 @@ foreach t 190 990 1790 2500
     end
   end
 end
-foreach n mirror kick enable disable gate stack
+foreach n mirror kick enable disable gate stack held
   let level = v(xpath15.xbias.$n)[2500]
   if level > tolerance & level < vsup - tolerance
     let idle_ok = 0

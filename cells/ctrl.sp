@@ -101,13 +101,11 @@ xarmb_na armed_b reset_b armb_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1
 xarmb_nb armb_s armed vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; cross-coupled nand
 
 * delay-line start, delay_start = armed and (early or nsl_en latch)
-* The line starts one timer stage before the end of the precharge window, so that code 0
-* strobes two steps or more before the replica crosses at every corner. The nsl_en latch holds
+* The line starts two timer stages before the end of the precharge window, so that code 0
+* strobes a step or more before the replica crosses at every corner. The nsl_en latch holds
 * the start once the request has fallen, and done clears it with nsl_en.
-xearly_b_p early_b pre_t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on the timer node
-xearly_b_n early_b pre_t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on the timer node
-xearly_p early early_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-xearly_n early early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xearly_p early pre_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on the timer node
+xearly_n early pre_t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on the timer node
 xstart_pa start_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; release edge only
 xstart_pb start_n early start_ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair, release edge only
 xstart_pc start_ps q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair, release edge only
@@ -117,16 +115,14 @@ xstart_nc start_ns q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=
 xstart_out_p delay_start start_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.2 ps=10.2 ; stage, reset and mux inputs of the delay line, 0.18 long to cut idle leakage at ff
 xstart_out_n delay_start start_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage, reset and mux inputs of the delay line
 
-* delay-line bias, bias_en = armed and (pre_t1 inverted or nsl_en latch)
-* The bias starts three timer stages ahead of the line, longer than it takes to settle at ss,
-* and stops with the start when done clears armed.
-xbias_tap_p bias_tap pre_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on the timer node
-xbias_tap_n bias_tap pre_t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on the timer node
+* delay-line bias, bias_en = armed and (pre_go or nsl_en latch)
+* The bias starts with the precharge window, three timer stages ahead of the line, longer
+* than it takes to settle at ss, and stops with the start when done clears armed.
 xbias_gate_pa bias_en_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-xbias_gate_pb bias_en_n bias_tap bias_gate_ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
+xbias_gate_pb bias_en_n pre_go bias_gate_ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
 xbias_gate_pc bias_gate_ps q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
 xbias_gate_na bias_en_n armed bias_gate_ns vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; two in series
-xbias_gate_nb bias_gate_ns bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; two in series
+xbias_gate_nb bias_gate_ns pre_go vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; two in series
 xbias_gate_nc bias_gate_ns q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; holds the bias once the request falls
 xbias_out_p bias_en bias_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one bias block, 0.18 long to cut idle leakage at ff
 xbias_out_n bias_en bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one bias block
