@@ -7,7 +7,7 @@ delay line with bias and strobe driver, every code, three searches
 * macro, and the path's own done ends its bias and start.
 .subckt timing_path rst req code0 code1 code2 code3 start bias_en stb done vdd vdd_ctrl vdd_load vss
 xctrl rst req done vss dis pre_b nsl_en start bias_en active we_hold vdd_ctrl vss ctrl
-xbias bias_en out rst bias vdd vss delay_bias
+xbias bias_en rst bias vdd vss delay_bias
 xline start code0 code1 code2 code3 bias out vdd vss delay_line
 xstrobe out stb done vdd vss strobe_driver
 xload stb vdd_load vss flag_load
@@ -95,7 +95,7 @@ set leak = "$&leak_na"
 
 save i(vsupply) v(req) v(start0) v(bias_en0) v(stb0) v(done0) v(xpath0.out) v(xpath0.bias) v(start1) v(bias_en1) v(stb1) v(done1) v(xpath1.out) v(xpath1.bias) v(start2) v(bias_en2) v(stb2) v(done2) v(xpath2.out) v(xpath2.bias) v(start3) v(bias_en3) v(stb3) v(done3) v(xpath3.out) v(xpath3.bias) v(start4) v(bias_en4) v(stb4) v(done4) v(xpath4.out) v(xpath4.bias) v(start5) v(bias_en5) v(stb5) v(done5) v(xpath5.out) v(xpath5.bias) v(start6) v(bias_en6) v(stb6) v(done6) v(xpath6.out) v(xpath6.bias) v(start7) v(bias_en7) v(stb7) v(done7) v(xpath7.out) v(xpath7.bias) v(start8) v(bias_en8) v(stb8) v(done8) v(xpath8.out) v(xpath8.bias) v(start9) v(bias_en9) v(stb9) v(done9) v(xpath9.out) v(xpath9.bias) v(start10) v(bias_en10) v(stb10) v(done10) v(xpath10.out) v(xpath10.bias) v(start11) v(bias_en11) v(stb11) v(done11) v(xpath11.out) v(xpath11.bias) v(start12) v(bias_en12) v(stb12) v(done12) v(xpath12.out) v(xpath12.bias) v(start13) v(bias_en13) v(stb13) v(done13) v(xpath13.out) v(xpath13.bias) v(start14) v(bias_en14) v(stb14) v(done14) v(xpath14.out) v(xpath14.bias) v(start15) v(bias_en15) v(stb15) v(done15) v(xpath15.out) v(xpath15.bias)
 save v(xpath15.xline.slow1) v(xpath15.xline.foot1) v(xpath15.xline.tap1) v(xpath15.xline.slow2) v(xpath15.xline.foot2) v(xpath15.xline.tap2) v(xpath15.xline.slow3) v(xpath15.xline.foot3) v(xpath15.xline.tap3) v(xpath15.xline.slow4) v(xpath15.xline.foot4) v(xpath15.xline.tap4) v(xpath15.xline.slow5) v(xpath15.xline.foot5) v(xpath15.xline.tap5) v(xpath15.xline.slow6) v(xpath15.xline.foot6) v(xpath15.xline.tap6) v(xpath15.xline.slow7) v(xpath15.xline.foot7) v(xpath15.xline.tap7) v(xpath15.xline.slow8) v(xpath15.xline.foot8) v(xpath15.xline.tap8) v(xpath15.xline.slow9) v(xpath15.xline.foot9) v(xpath15.xline.tap9) v(xpath15.xline.slow10) v(xpath15.xline.foot10) v(xpath15.xline.tap10) v(xpath15.xline.slow11) v(xpath15.xline.foot11) v(xpath15.xline.tap11) v(xpath15.xline.slow12) v(xpath15.xline.foot12) v(xpath15.xline.tap12) v(xpath15.xline.slow13) v(xpath15.xline.foot13) v(xpath15.xline.tap13) v(xpath15.xline.slow14) v(xpath15.xline.foot14) v(xpath15.xline.tap14) v(xpath15.xline.slow15) v(xpath15.xline.foot15) v(xpath15.xline.tap15) v(xpath15.xline.wide0) v(xpath15.xline.wide1)
-save v(xpath15.xstrobe.delay1) v(xpath15.xstrobe.delay2) v(xpath15.xstrobe.delay3) v(xpath15.xstrobe.delay4) v(xpath15.xstrobe.delay5) v(xpath15.xstrobe.delay6) v(xpath15.xstrobe.delay7) v(xpath15.xstrobe.pulse_n) v(xpath15.xstrobe.late_n) v(xpath15.xstrobe.done_n_n) v(xpath15.xstrobe.done_n) v(xpath15.xbias.mirror) v(xpath15.xbias.kick) v(xpath15.xbias.enable) v(xpath15.xbias.disable) v(xpath15.xbias.gate) v(xpath15.xbias.stack)
+save v(xpath15.xstrobe.delay1) v(xpath15.xstrobe.delay2) v(xpath15.xstrobe.delay3) v(xpath15.xstrobe.delay4) v(xpath15.xstrobe.delay5) v(xpath15.xstrobe.delay6) v(xpath15.xstrobe.delay7) v(xpath15.xstrobe.pulse_n) v(xpath15.xstrobe.late_n) v(xpath15.xstrobe.done_n_n) v(xpath15.xstrobe.done_n) v(xpath15.xbias.enable_n) v(xpath15.xbias.rst_b)
 tran 10p 26n
 
 * edges, each path from its own start
@@ -200,7 +200,7 @@ foreach t 190 990 1790 2500
     end
   end
 end
-foreach n mirror kick enable disable gate stack held
+foreach n enable_n rst_b
   let level = v(xpath15.xbias.$n)[2500]
   if level > tolerance & level < vsup - tolerance
     let idle_ok = 0

@@ -15,7 +15,7 @@
 
 * sequencing
 xctrl rst req done we dis pre_b nsl_en delay_start bias_en active we_hold vdd_ctrl vss ctrl
-xbias bias_en tap rst bias vdd_timing vss delay_bias
+xbias bias_en rst bias vdd_timing vss delay_bias
 xdelay delay_start code0 code1 code2 code3 bias tap vdd_timing vss delay_line
 xstrobe tap stb done vdd_timing vss strobe_driver
 

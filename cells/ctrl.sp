@@ -116,8 +116,8 @@ xstart_out_p delay_start start_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad
 xstart_out_n delay_start start_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage, reset and mux inputs of the delay line
 
 * delay-line bias, bias_en = armed and (pre_go or nsl_en latch)
-* The bias starts with the precharge window, three timer stages ahead of the line, longer
-* than it takes to settle at ss, and stops with the start when done clears armed.
+* The bias rises with the precharge window, three timer stages ahead of the line, and falls
+* with the start when done clears armed.
 xbias_gate_pa bias_en_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 xbias_gate_pb bias_en_n pre_go bias_gate_ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
 xbias_gate_pc bias_gate_ps q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
