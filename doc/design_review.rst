@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). Cases 25 to 28 came with the drawing of the word row and the replica row. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). Cases 25 to 28 came with the drawing of the word row and the replica row. Cases 29 to 36 came with a reading of the drawn rows' netlists and rail currents, and of the energy plan that followed, and were taken up with the tiles, the loads written from the drawing and the energy cuts. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,43 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - The NOR cells' data devices are 0.64 um wide, so a real single miss falls sooner from its start while the replica keeps its 0.42 um stacks and 0.48 um bit-15 devices.
      - ``drift_up`` at ff (233 ps) and ``strobe_margin`` at every corner and mismatch sample on the extracted rows.
+   * - 29
+     - Energy on the drawn rows. A random search at tt took 6.16 pJ on the extracted rows against the 5.0 pJ row, which the schematic had met with 4.69 pJ, and the row had been set aside in the pending list with no attempt made.
+     - serious
+     - The row gates CI again. The rail currents of one search named the cuts: the delay-line bias drew about 110 uA from the discharge pulse to ``done`` although the line started 1.2 ns later, the reset of the line at ``done`` took about 0.44 pJ, ``ctrl`` drew current for 2 ns after ``req`` fell, and the search lines took 2.5 pJ between them, much of the energizer lines' share in the rows' ``miss`` nodes.
+     - ``energy`` row of the array bench in CI. Each attempt is in the design notes with its figure per supply.
+   * - 30
+     - The drawn row was not a tile. Its met2 columns ran over the cells' 5.2 um, but the row's pitch was 6.865 um because the three ``miss`` wires ran in a channel under the cells, so a quarter of every column's wire and the columns' crossings of the ``miss`` wires were in no bench.
+     - serious
+     - The ``miss`` wires run on met3 over the XOR cells to the energizer beside them, so the pitch is the cells' own, 4.63 um from rail to rail, and the met2 columns run over the whole pitch. Alternate rows are mirrored to share a rail. A ``miss`` node now carries 2.5 to 4.3 fF of wire against 4.4 to 5.4 fF.
+     - DRC and LVS of ``array_top`` in ``signoff/word_row.toml``, and the loads of case 31 taken from its extraction.
+   * - 31
+     - Spine wire left out. ``dis``, ``pre_b``, ``active`` and ``stb`` reach all 17 rows, but the periphery gave each 7 fF, and the lookup bench left out the ``pre_b`` and ``active`` wire of its fifteen lumped words. Its lumped precharge load was still one 1.68 um device a word against two fingers of 1.26 um.
+     - serious
+     - ``benches/loads.py`` writes ``benches/array_loads.sp`` from the extraction of ``array_top``: the fifteen lumped words of the lookup bench, with every line's wire, and the spine wire of ``cam_periphery`` at the extracted 0.243 fF/um over 17 pitches and the run from ``ctrl`` (23.7 fF on ``dis`` and on ``stb``). No load is typed by hand.
+     - ``rebuilt`` in ``signoff/word_row.toml`` compares the committed file with one written from a fresh extraction. The lookup, mismatch, drift, standby and array benches include it, and ``tests/test_loads.py`` checks the script on small extractions.
+   * - 32
+     - A budget below the floors. The first per-rail energy budget asked less of ``ctrl`` and of the timing rail than the charge their loads must move in one search, and the named cuts alone would have landed near 5.5 pJ.
+     - serious
+     - Each rail's floor, the charge of its loads from the device sizes and the extracted wire, is set beside its measured figure before any cut, and the cuts remove fixed charge: a later start of the delay line, a wave that stops past the selected tap, less gate on ``nsl_en``, no match-line discharge on ``dis``, output stages sized to their drawn loads.
+     - The floor table in the design notes and the array bench's figure per supply.
+   * - 33
+     - A bias enabled with the start. The delay-line bias node needs at least 0.17 ns at tt to reach its level, so a bias enabled by ``delay_start`` would starve the first stage and shorten the step from code 0 to code 1, while the block bench, which raised ``bias_en`` 0.8 ns ahead of the start, would not see it.
+     - serious
+     - ``bias_en`` rises with the precharge window, three timer stages ahead of ``delay_start``, and falls with ``done``. A mirrored bias enabled that way still had to settle inside the lead, so the starved devices are now long nmos whose gates the bias drives to vdd, with nothing to settle and no standing current. The block bench drives each of its sixteen paths through its own ``ctrl``, so it applies the same lead, and prints the step from code 0 to code 1 on its own (139 ps at tt against 145 ps for the mean step).
+     - Delay-line block bench (``step01_ps``, ``lead_ps``), with ``make crossings`` at the ranges' crossings.
+   * - 34
+     - A replica-lag row at 0.8 vdd would measure precharge offsets, not the latch's decision: at ss the far word stands only 110 mV above 0.8 vdd when ``pre_b`` rises, and at 0.9 vdd there is no crossing at all.
+     - serious
+     - The property is checked directly instead. After calibration, the two bit-15 misses are repeated after a hit at code R + 1, forced through a wrapper of the logic, and every flag that reads a match there is counted. This check is not built yet.
+     - Pending (``boundary_check`` in ``signoff/pending``).
+   * - 35
+     - A two-row stack cannot show that the tiles abut. Stacked above word 15, the replica's energizer tie landed on word 15's vdd rail and its ``pre`` wire on the ``pre_b`` strap, its ``pre`` inverter lay outside the row, and two unmirrored rows put their met1 rails 0.10 um apart.
+     - serious
+     - The replica row is a tile with the word row's outline, its ``pre`` inverter inside its first energizer bit and its energizer inputs tied inside it. ``array_top`` holds words 13, 14 and 15 and the replica at the floorplan's pitch and orientation, with its own schematic (``cells/array_top.sp``).
+     - DRC and LVS of ``array_top`` in ``signoff/word_row.toml``.
+   * - 36
+     - Too many runs in one step. Energy, the replica's neighbours, the boundary check and the recorded runs (drift at five corners, the crossings, forty mismatch samples) would have held more than three hours of runs after integration.
+     - minor
+     - Energy comes first, with the tiles, ``array_top`` and the generated loads. The replica's neighbours, the boundary check and the recorded runs follow the model.
+     - Pending (``boundary_check`` and the figures of the plan in ``signoff/pending``).

@@ -25,43 +25,43 @@ Word 0 sits next to the column drivers and word 15 is the far word, with the rep
 
 ## Operation
 
-Every phase of a search is timed from the rising edge of `req` by `ctrl`. A discharge pulse `dis` empties every match line and resets the flag latches while the energizer search lines settle to the new key. A five-stage timer then holds `pre_b` low, so that each row whose energizer bits match charges its match line through `en`. When `pre_b` rises, `nsl_en` drives one line of each NOR search-line pair high, and a missing bit discharges its match line. The strobe `stb` sets each flag latch whose match line is still high.
+Every phase of a search is timed from the rising edge of `req` by `ctrl`. A discharge pulse `dis` resets the flag latches while the energizer search lines settle to the new key, and the clamp of each row holds its match line at ground until `en` says that the row's energizer bits match. A five-stage timer then holds `pre_b` low, so that each row whose energizer bits match charges its match line through `en`. When `pre_b` rises, `nsl_en` drives one line of each NOR search-line pair high, and a missing bit discharges its match line. The strobe `stb` sets each flag latch whose match line is still high.
 
-The delay line starts two stages before the end of the precharge timer (`delay_start`), so that code 0 strobes several steps before the replica crosses half supply, and the code that calibration finds lies inside the line. A latch `armed`, set by the discharge pulse and cleared by `done` or `rst`, gates the start, enables the delay-line bias, and drives `active`. Between searches `active` is low, and the clamp of every row holds its match line at ground.
+The delay line starts two stages before the end of the precharge timer (`delay_start`), so that code 0 strobes several steps before the replica crosses half supply, and the code that calibration finds lies inside the line. Each stage of the line is starved by a long nmos whose gate the bias drives to vdd from the start of the precharge window to `done`, and a stage beyond the code never fires, so the wave stops at the selected tap. A latch `armed`, set by the discharge pulse and cleared by `done` or `rst`, gates the start and the bias, and drives `active`. Between searches `active` is low, and the clamp of every row holds its match line at ground.
 
-The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, while the data devices of the real NOR cells are 0.64 um wide, so it crosses half supply 118 to 317 ps after the slowest real single miss at the five corners (lookup bench, extracted rows). Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
+The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, while the data devices of the real NOR cells are 0.64 um wide, so it crosses half supply 100 to 292 ps after the slowest real single miss at the five corners (lookup bench, extracted rows). Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
 
 ## Results
 
-The word row and the replica row are drawn (`layout/word_row.py`), and every bench that holds them simulates their netlists as extracted by Magic (capacitance only), while the rest of the macro is simulated from its schematics with junction areas and estimated wire loads. In the lookup and mismatch benches the fifteen other words are lumped loads whose wire capacitance comes from the extracted row. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/NAME/report.json`. The model does not exist yet.
+The word row and the replica row are drawn (`layout/word_row.py`), and every bench that holds them simulates their netlists as extracted by Magic (capacitance only), while the rest of the macro is simulated from its schematics with junction areas and estimated wire loads. In the lookup, mismatch and drift benches the fifteen other words are lumped loads, and the lines that reach every row carry their wire, all written by `benches/loads.py` from the extraction of `array_top` into `benches/array_loads.sp`. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/NAME/report.json`. The model does not exist yet.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
 | search_typical, wrong flags | 0 | 0 | lookup, extracted rows |
 | cells_kept, flipped cells | 0 | 0 | lookup, extracted rows |
-| latency, request to valid flags | 6.0 ns | 2.70 ns | lookup, extracted rows |
-| strobe_margin | 150 to 800 ps | 350 ps | lookup, extracted rows |
-| replica_lag (project row) | at least 30 ps | 141 ps | lookup, extracted rows |
-| replica_code, R (project row) | 1 to 12 | 5 | lookup, extracted rows |
+| latency, request to valid flags | 6.0 ns | 2.60 ns | lookup, extracted rows |
+| strobe_margin | 150 to 800 ps | 358 ps | lookup, extracted rows |
+| replica_lag (project row) | at least 30 ps | 129 ps | lookup, extracted rows |
+| replica_code, R (project row) | 1 to 12 | 4 | lookup, extracted rows |
 | row_reads, drawn word row alone | 0 | 0 | row, extracted row |
 | array_typical, wrong flags and flipped cells | 0 | 0 | array, extracted rows |
-| energy per random search | 5.0 pJ | 6.16 pJ, not met | array, extracted rows |
+| energy per random search | 5.0 pJ | 4.91 pJ | array, extracted rows |
 | standby current, 27 C | 0.5 uA | 0.024 uA | standby, extracted rows |
-| standby current, ff, 85 C (stretch) | 2.0 uA | 1.71 uA | standby, extracted rows |
+| standby current, ff, 85 C (stretch) | 2.0 uA | 1.63 uA | standby, extracted rows |
 
-Lookup bench at every corner, with the word row and the replica row extracted. The last column is the latency of the schematic before the rows were drawn (estimated wire loads, 1.26 um precharge pmos, 0.42 um NOR data devices, 0.45 um precharge timer stages), from the same `signoff sim` command on that circuit (commit 67d66c0).
+Lookup bench at every corner, with the word row and the replica row extracted, from `signoff sim signoff/towline_cam.toml lookup --corner CORNER` on the present circuit. The last column is the latency of the drawn rows before they were tiles and before the energy cuts, from the same command on that circuit (commit a8c9aac).
 
-| Corner | Supply, temperature | Wrong flags | Flipped cells | R | Code | Replica lag | Strobe margin | Margin at code 8 | Latency | Latency, earlier schematic |
+| Corner | Supply, temperature | Wrong flags | Flipped cells | R | Code | Replica lag | Strobe margin | Margin at code 8 | Latency | Latency before |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V, 27 C | 0 | 0 | 5 | 8 | 141 ps | 350 ps | 350 ps | 2.70 ns | 2.49 ns |
-| ss | 1.62 V, 0 C | 0 | 0 | 5 | 8 | 202 ps | 543 ps | 544 ps | 4.08 ns | 3.54 ns |
-| ff | 1.98 V, 85 C | 0 | 0 | 6 | 9 | 154 ps | 342 ps | 229 ps | 2.15 ns | 1.87 ns |
-| sf | 1.62 V, 0 C | 0 | 0 | 5 | 8 | 118 ps | 588 ps | 602 ps | 3.66 ns | 3.14 ns |
-| fs | 1.62 V, 85 C | 0 | 0 | 5 | 8 | 317 ps | 407 ps | 407 ps | 3.41 ns | 3.14 ns |
+| tt | 1.80 V, 27 C | 0 | 0 | 4 | 7 | 129 ps | 358 ps | 503 ps | 2.60 ns | 2.70 ns |
+| ss | 1.62 V, 0 C | 0 | 0 | 3 | 6 | 184 ps | 292 ps | 714 ps | 3.70 ns | 4.08 ns |
+| ff | 1.98 V, 85 C | 0 | 0 | 4 | 7 | 143 ps | 262 ps | 373 ps | 1.97 ns | 2.15 ns |
+| sf | 1.62 V, 0 C | 0 | 0 | 4 | 7 | 101 ps | 400 ps | 559 ps | 3.34 ns | 3.66 ns |
+| fs | 1.62 V, 85 C | 0 | 0 | 3 | 6 | 292 ps | 239 ps | 612 ps | 3.12 ns | 3.41 ns |
 
-The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted) gave no wrong flag and no flipped cell in any sample, with R from 4 to 6, replica lags from 224 to 443 ps, strobe margins from 425 to 586 ps (sigma 52 ps) and latencies from 3.92 to 4.17 ns, from `signoff sim signoff/towline_cam.toml mismatch`. One sample took eleven calibration searches, because a pair of replica searches disagreed once. The slowest single-miss crossing alone spreads by a sigma of 49 ps over the samples.
+The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted) gave no wrong flag and no flipped cell in any sample, with R from 3 to 4, replica lags from 56 to 400 ps, strobe margins from 137 to 561 ps (sigma 137 ps) and latencies from 3.67 to 3.96 ns, from `signoff sim signoff/towline_cam.toml mismatch`. Two samples took eleven calibration searches, because a pair of replica searches disagreed once. In sample 4 word 15's own bit-15 pull-down is slow: its single miss crosses half supply 3163 ps after the request against 2856 to 3079 ps in the other samples, while the replica crosses as usual, so the lag is 56 ps and the strobe margin 137 ps, under the 150 ps that the strobe-margin row holds at the five corners. The mismatch rows (no wrong flag, a lag above 0 ps, R from 1 to 12) are met, and the low margin is listed in `signoff/pending` with the figures of the plan.
 
-The latency at ss, 4.08 ns, is 0.08 ns over the plan's target of 4.0 ns and well inside the 6.0 ns limit. It grew from 3.54 ns on the earlier schematic because the drawn match lines fall more slowly, R rose by one at every corner, and the longer precharge window moves `nsl_en` from 2.22 to 2.39 ns after the request at ss.
+The latency at ss, 3.70 ns, is inside the plan's target of 4.0 ns and the 6.0 ns limit, and so are the mismatch samples at 85 C. It fell from 4.08 ns on the drawn rows before the energy cuts, because the set pulse of the `nsl_en` latch now follows the end of the precharge window by one stage instead of three, and `nsl_en`, the latch's own node, rises in one stage from it.
 
 The flag latch reads a falling match line as a miss while the line is still well above half supply, because the line keeps falling while the latch resolves. The boundary that calibration finds therefore lies ahead of the replica's half-supply crossing, and the strobe margin, which the specification measures from the half-supply crossing, lies between two and three steps plus the lag, less that lead. With the NOR cells' data devices at 0.42 um, the drawn replica crossed 80 % of the supply at the same time as the slowest real single miss (ff, 1.98 V, `drift_up` deck) and half supply 124 ps after it, because its 0.48 um data devices slow mainly the later part of its fall. The NOR cells' data devices are therefore 0.64 um wide, so that a real single miss falls sooner than the replica from the start.
 
@@ -79,34 +79,34 @@ The flag latch reads a falling match line as a miss while the line is still well
 
 ![The drawn word row](doc/word_row.png)
 
-The picture is rendered by `make picture` (`layout/render.py`) from `build/gds/word_row.gds`. `signoff run signoff/word_row.toml` finds no DRC error in KLayout's or Magic's rules and an LVS match on all five cells, and runs the row deck (`benches/row.sp`) on the extracted word row at the five corners: the row is written through its word line by its own word-line and bit-line drivers and searched through its search-line drivers and `ctrl`, with a hit, a miss in each energizer bit, a bit-15 miss of each polarity straight after a hit, a miss in every bit and a last hit. A hit must read above 0.8 vdd and a miss below 0.2 vdd at the strobe, 3.6 ns after the request, and the sixteen stored bits must hold at the end.
+The picture is rendered by `make picture` (`layout/render.py`) from `build/gds/word_row.gds`. `signoff run signoff/word_row.toml` finds no DRC error in KLayout's or Magic's rules and an LVS match on all six cells, `array_top` included, and runs the row deck (`benches/row.sp`) on the extracted word row at the five corners: the row is written through its word line by its own word-line and bit-line drivers and searched through its search-line drivers and `ctrl`, with a hit, a miss in each energizer bit, a bit-15 miss of each polarity straight after a hit, a miss in every bit and a last hit. A hit must read above 0.8 vdd and a miss below 0.2 vdd at the strobe, 3.6 ns after the request, and the sixteen stored bits must hold at the end.
 
 | Corner | Wrong reads | Lowest hit | Highest miss | Bit-15 miss, half supply after `nsl_en` |
 |---|---|---|---|---|
-| tt | 0 | 1698 mV | 0.5 mV | 338 ps |
-| ss | 0 | 1380 mV | 90 mV | 493 ps |
-| ff | 0 | 1937 mV | 0.5 mV | 290 ps |
-| sf | 0 | 1440 mV | 1.4 mV | 326 ps |
-| fs | 0 | 1486 mV | 41 mV | 561 ps |
+| tt | 0 | 1709 mV | 0.5 mV | 340 ps |
+| ss | 0 | 1401 mV | 29 mV | 490 ps |
+| ff | 0 | 1941 mV | 0.5 mV | 290 ps |
+| sf | 0 | 1454 mV | 0.4 mV | 324 ps |
+| fs | 0 | 1503 mV | 20 mV | 566 ps |
 
-From `signoff sim signoff/word_row.toml row --corner tt,ss,ff,sf,fs` (extracted row). The drawn lines carry two to four times the wire capacitance that the schematic estimated (the match line 15.4 fF against 5.8 fF, a bit line 1.1 fF a cell against 0.28 fF), so the precharge pmos is now two fingers of 1.26 um and the precharge timer's stages are 0.5 um long, which bring a hit at ss to 0.85 vdd by the strobe (see the design notes).
+From `signoff run signoff/word_row.toml` on the present circuit (extracted row, the row deck at the five corners). The drawn lines carry two to four times the wire capacitance that the schematic estimated (in the tile the match line carries 16.7 fF against 5.8 fF, and a search line 1.15 fF a row against 0.28 fF), so the precharge pmos is now two fingers of 1.26 um and the precharge timer's stages are 0.5 um long, which bring a hit at ss to 0.85 vdd by the strobe (see the design notes).
 
 ### Energy by block group
 
-Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source. Energy per random search at tt, from `signoff sim signoff/towline_cam.toml array --corner tt`, with all sixteen word rows and the replica row extracted, beside the figures of the same command on the schematic before the rows were drawn (commit 67d66c0):
+Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source. Energy per random search at tt, the mean of sixteen random searches, from `signoff sim signoff/towline_cam.toml array --corner tt` with all sixteen word rows and the replica row extracted and every wire load written from the extraction of `array_top`. The first column is the circuit before the energy cuts on the same loads (commit 8b4470f), and the floor is the charge that each group's loads must move in one search (see the design notes).
 
-| Group | Supply | Energy, extracted rows | Share | Earlier schematic |
-|---|---|---|---|---|
-| cells, energizers and match lines | vdd_array | 0.55 pJ | 8.9 % | 0.36 pJ |
-| energizer search lines and XOR outputs | vdd_esl | 0.69 pJ | 11.2 % | 0.32 pJ |
-| NOR search lines | vdd_nsl | 1.81 pJ | 29.4 % | 1.07 pJ |
-| bit and word lines | vdd_write | 0.05 pJ | 0.8 % | 0.05 pJ |
-| ctrl: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.42 pJ | 23.1 % | 1.32 pJ |
-| delay line, bias and strobe driver | vdd_timing | 1.54 pJ | 24.9 % | 1.47 pJ |
-| flag latches | vdd_flag | 0.10 pJ | 1.6 % | 0.10 pJ |
-| total | | 6.16 pJ | | 4.69 pJ |
+| Group | Supply | Before the cuts | Present circuit | Share | Floor |
+|---|---|---|---|---|---|
+| cells, energizers and match lines | vdd_array | 0.55 pJ | 0.54 pJ | 11.1 % | 0.30 pJ |
+| energizer search lines and XOR outputs | vdd_esl | 0.61 pJ | 0.61 pJ | 12.4 % | 0.48 pJ |
+| NOR search lines | vdd_nsl | 1.73 pJ | 1.59 pJ | 32.5 % | 1.25 pJ |
+| bit and word lines | vdd_write | 0.05 pJ | 0.05 pJ | 1.0 % | 0.0 pJ |
+| ctrl: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.58 pJ | 1.37 pJ | 27.9 % | 0.81 pJ |
+| delay line, bias and strobe driver | vdd_timing | 1.60 pJ | 0.73 pJ | 15.0 % | 0.36 pJ |
+| flag latches | vdd_flag | 0.10 pJ | 0.005 pJ | 0.1 % | 0.0 pJ |
+| total | | 6.22 pJ | 4.91 pJ | | 3.20 pJ |
 
-The energy row (5.0 pJ) is not met on the extracted rows, and it is listed in `signoff/pending`. The drawn cells are 5.2 um tall against the 2.8 um of the schematic's estimate, and their met2 lines couple to each other and to the rails, so a search line carries 1.3 fF of wire a cell against 0.28 fF, and each miss node 4.4 to 5.4 fF against 0.3 fF. The search-line groups rose by 1.11 pJ between them. The delay line and `ctrl` take 2.96 pJ against 1.5 pJ in the plan. The most expensive search of the sixteen took 6.78 pJ.
+The energy row (5.0 pJ) is met with 4.91 pJ, above the plan's 4.5 pJ target. The most expensive search of the sixteen took 5.51 pJ. The cuts took fixed charge out of `ctrl` (less gate on `nsl_en`, no match-line discharge on `dis`, output stages sized to their drawn loads) and out of the timing rail, whose line now stops at the selected tap and whose bias draws no standing current. The NOR search lines are the largest group, and the charge drawn as they rise is about their floor.
 
 ### Standby by block group
 
@@ -116,12 +116,12 @@ Clock stopped, data held, from `signoff sim signoff/towline_cam.toml standby --c
 |---|---|---|
 | vdd_array | 0.0093 uA | 0.681 uA |
 | vdd_esl | 0.0011 uA | 0.190 uA |
-| vdd_nsl | 0.0002 uA | 0.045 uA |
-| vdd_write | 0.0024 uA | 0.042 uA |
-| vdd_ctrl | 0.0033 uA | 0.515 uA |
-| vdd_timing | 0.0064 uA | 0.169 uA |
-| vdd_flag | 0.0016 uA | 0.067 uA |
-| total | 0.024 uA | 1.71 uA |
+| vdd_nsl | 0.0031 uA | 0.051 uA |
+| vdd_write | 0.0026 uA | 0.042 uA |
+| vdd_ctrl | 0.0049 uA | 0.444 uA |
+| vdd_timing | 0.0022 uA | 0.156 uA |
+| vdd_flag | 0.0005 uA | 0.066 uA |
+| total | 0.024 uA | 1.63 uA |
 
 The array rail at ff rose from 0.49 uA on the earlier schematic to 0.68 uA on the extracted rows of the present circuit, which also has the second precharge finger and the wider data devices. The share of each change was not run apart.
 
@@ -131,14 +131,14 @@ The code is set once, by the calibration after reset. Two decks calibrate at one
 
 | Corner | 1.98 to 1.62 V: code, margin | 1.62 to 1.98 V: code, margin | Source |
 |---|---|---|---|
-| ff | 9, 614 ps | 8, 233 ps | extracted rows |
+| ff | 7, 370 ps | 7, 259 ps | extracted rows |
 | tt | 7, 541 ps | 6, 175 ps | earlier schematic |
 | ss | 7, 606 ps | 6, 181 ps | earlier schematic |
 | ff | 7, 493 ps | 6, 159 ps | earlier schematic |
 | sf | 7, 616 ps | 6, 191 ps | earlier schematic |
 | fs | 7, 480 ps | 7, 280 ps | earlier schematic |
 
-No search gave a wrong flag. The delay bias follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings`). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff on the extracted rows the margin after a rise, 233 ps, is the margin calibrated at 1.98 V (342 ps) less one step. A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
+No search gave a wrong flag. The stage current of the delay line follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings` on the mirrored bias that the line had before the energy cuts, not rerun since). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff on the extracted rows of the present circuit, calibration at 1.62 V and at 1.98 V ends on the same code, 7, and the margin after a rise is 259 ps against 262 ps for the code calibrated at 1.98 V (lookup bench at ff). A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
 
 Temperature drift is run by `make drift-temperature`, outside CI. The bench calibrates at one end of the temperature range, and a second run searches at the other end with that code forced (schematic before the rows were drawn, at the corner's supply, not rerun since):
 
@@ -186,7 +186,7 @@ The bench decks select the KLU solver, which ran the first 60 ns of the lookup b
 
 `make array`, `make standby` and `make mismatch` run the other benches at tt, and `make blocks` runs the delay-line block bench (all codes, with the bias and strobe driver). `make drift` runs the two supply-drift decks, `make drift-temperature TEMPERATURE_CORNER=ss` the temperature drift (four runs, about 20 minutes, summary in `build/drift_temperature/summary.log`), and `make crossings` the benches at the crossings of the ranges (results in `doc/crossings.md`). These last two run outside CI. The stimulus files `benches/*_stimulus.sp` are generated by `benches/program.py` (`make stimulus`) and committed.
 
-`make gds` draws the word row, the replica row and their three cells into `build/gds/` (also part of `make all`), and `make picture` renders `doc/word_row.png` from the drawn row with `layout/render.py`. `signoff extract signoff/word_row.toml word_row` writes the extracted row to `build/extracted/word_row.spice`, from which `python3 benches/loads.py` gives the wire loads of the lookup bench's lumped words. `make test` runs `signoff run` on `signoff/towline_cam.toml` and `signoff/word_row.toml` side by side.
+`make gds` draws the word row, the replica row and their three cells into `build/gds/` (also part of `make all`), and `make picture` renders `doc/word_row.png` from the drawn row with `layout/render.py`. `make loads` extracts `array_top` (`signoff extract signoff/word_row.toml array_top`) and writes `build/array_loads.sp` from it with `benches/loads.py`, and the committed `benches/array_loads.sp` is a copy of that file, which the `rebuilt` check of `signoff/word_row.toml` compares with the fresh one. `make test` runs `signoff run` on `signoff/towline_cam.toml` and `signoff/word_row.toml` side by side.
 
 `make test` also runs the Icarus test of the `ready` handshake (`tests/test_ready.py`), which presents searches and writes only while `ready` is high, with three seeds, and checks that every presented request runs and none presented while `ready` is low does.
 

@@ -124,8 +124,66 @@ With both rows extracted, the `drift_up` deck at ff (calibrated at 1.62 V, searc
 
 ## Energy on the drawn rows
 
-The full-array bench with all sixteen rows extracted gives 6.16 pJ per random search at tt, against the 5.0 pJ row and 4.69 pJ on the schematic. The NOR search lines take 1.81 pJ (1.07 pJ on the schematic), the energizer search lines 0.69 pJ (0.32 pJ) and the array rail 0.55 pJ (0.36 pJ). Each search line carries 1.3 fF of wire a cell and each bit line 1.1 fF, against the 0.28 fF of a 2.8 um cell in the estimate, because the drawn cells are 5.2 um tall and their met2 lines couple to each other and to the rails. A miss node carries 4.4 to 5.4 fF, most of it the coupling between the three miss wires that share the channel under the row. The delay line and `ctrl` take 2.96 pJ against 1.5 pJ in the plan. Within one search at tt, the timing rail draws about 55 fJ every 0.25 ns from the discharge pulse to the reset of the line, although the line starts only about 1.2 ns after the bias, and the reset at `done` takes about 0.46 pJ (array bench, current of `vrail_timing` integrated in 0.25 ns steps). A shorter cell, wider spacing of the miss wires with the energizer moved next to the XOR cells, and less energy in the delay line and `ctrl` are each needed, and none is made yet. The row is listed in `signoff/pending` with its figure.
+The full-array bench with all sixteen rows extracted gives 6.16 pJ per random search at tt, against the 5.0 pJ row and 4.69 pJ on the schematic. The NOR search lines take 1.81 pJ (1.07 pJ on the schematic), the energizer search lines 0.69 pJ (0.32 pJ) and the array rail 0.55 pJ (0.36 pJ). Each search line carries 1.3 fF of wire a cell and each bit line 1.1 fF, against the 0.28 fF of a 2.8 um cell in the estimate, because the drawn cells are 5.2 um tall and their met2 lines couple to each other and to the rails. A miss node carries 4.4 to 5.4 fF, most of it the coupling between the three miss wires that share the channel under the row. The delay line and `ctrl` take 2.96 pJ against 1.5 pJ in the plan. Within one search at tt, the timing rail draws about 55 fJ every 0.25 ns from the discharge pulse to the reset of the line, although the line starts only about 1.2 ns after the bias, and the reset at `done` takes about 0.46 pJ (array bench, current of `vrail_timing` integrated in 0.25 ns steps). A shorter cell, wider spacing of the miss wires with the energizer moved next to the XOR cells, and less energy in the delay line and `ctrl` were each needed. The entries that follow record them.
 
 ## Decks with nested drawn rows no longer run on the schematic
 
 Because the lookup, mismatch, drift, array and standby decks name the storage nodes of the drawn rows by their extracted names (`xbit3_d`), `signoff sim --schematic` on those decks stops at their `.ic` lines. Their schematic figures in this document and in the README come from runs made before the rows were drawn.
+
+## Energy floors on the drawn loads
+
+With the rows drawn as tiles and every wire load written from the extraction of `array_top`, the same circuit takes 6.22 pJ per random search at tt (`signoff sim signoff/towline_cam.toml array --corner tt` on the commit that added the tiles, extracted rows). Each supply has a floor, the charge that its loads must move in one search at 1.8 V, counted from the device sizes and the extracted wire with the gate capacitance of the kit's devices at tt (1.26 fF/um for an nmos and 1.10 fF/um for a pmos at 0.15 um, 0.74 and 0.52 fF/um of drain junction). The floors leave out every driver's own gates and junctions and every crowbar current.
+
+| Supply | What the floor counts | Floor | Measured, same loads |
+|---|---|---|---|
+| vdd_nsl | 13 search lines rise and fall, each 29.6 fF: 17 search gates, 19.6 fF of wire, the driver's drains | 1.25 pJ | 1.73 pJ |
+| vdd_esl | each energizer bit changes in half the searches: the rising line (40.9 fF) and the `miss` nodes of the 8.5 rows on it (5.9 to 7.7 fF each) | 0.48 pJ | 0.61 pJ |
+| vdd_array | two energized rows and the replica: match line (27 fF) to 0.9 vdd, `en` and the energizer's stack nodes | 0.30 pJ | 0.55 pJ |
+| vdd_ctrl | `nsl_en` 49 fF, `pre_b` 81 fF, `dis` 34 fF, `active` 42 fF and `delay_start` 44 fF, spine wire included | 0.81 pJ | 1.58 pJ |
+| vdd_timing | `stb` 46 fF, about ten nodes of the stages that fire before the strobe, the bias at 20 uA for 1.5 ns | 0.36 pJ | 1.60 pJ |
+| vdd_flag, vdd_write | no latch sets in most searches and no write runs | 0.0 pJ | 0.15 pJ |
+| total | | 3.20 pJ | 6.22 pJ |
+
+The array rail's excess is mostly coupling: the rising NOR search lines push charge back into the rail through the storage nodes (about 80 fJ), and the rail restores it when they fall (about 130 fJ). The search-line rails are within a third of their floors, while `ctrl` and the timing rail are two and four times theirs, so the cuts go there first.
+
+## Flag latches held after the dis stage was cut
+
+With the match-line discharge devices gone from `dis`, its output stage was cut to 2.0/0.84 um and the flag latch was reset through a single nmos on its `q` node. At ss the pulse then reached only 1.29 V for about 200 ps, too little for the 0.42 um reset device to overcome the latch's 0.42 um pull-up, so every flag that had once been set stayed set and the lookup bench counted 20 wrong flags at ss. The output stage is now 3.6/1.5 um behind a 1.26/0.64 um taper, which brings `dis` to 1.61 V at ss, and every one of seventeen latches resets at ss, sf and fs (a deck of `ctrl`, the spine loads and seventeen flag latches).
+
+## Two diodes left the bias feed no headroom
+
+A mirrored delay bias was tried with its reference gate set by two stacked nmos diodes, to give the step less gain from the supply. With standard-threshold diodes the gate sat at 1.46 to 1.58 V, which left the feed pmos no room at 1.62 V, and the reference collapsed at ss. Low-threshold diodes (`nfet_01v8_lvt`, 1/0.5 um) restored it. The mirrored bias was later replaced (next entry).
+
+## Mirrored bias caught between settling and standing current
+
+Enabled from the precharge timer a fixed lead ahead of the start, the mirrored bias (reference, pmos mirror and nmos diode, about 106 uA at tt) had to settle inside the lead, and its first step showed how far it had. A 0.84 um kick device on the pmos diode overshot the bias by about 7 % at ff, a 0.42 um one left the first step at ss at 238 ps against 213 ps for the later ones, and every cut of the standing current slowed the settling further: at 46 uA the first step at ss took 1.41 ns. Its energy stayed at 0.44 to 0.64 pJ a search at code 5 (one timing path with its own `ctrl`, schematic, tt). The starved devices of the line are now long nmos (0.42/0.45 um), and the bias drives their gates to vdd while the line runs and to ground otherwise, so each stage draws the current of an nmos with its gate at vdd, as the mirrored reference had given, and nothing draws a standing current or needs to settle. The bias costs 76 fJ a search at code 5 in the same deck, and the steps are 139 to 149 ps at tt (delay-line block bench), 105 to 116 ps at ff and 207 to 225 ps at ss (timing-path deck). A latch that turned the mirrored bias off at the strobe saved 86 fJ in that deck and went with it.
+
+## First stage lighter than the others
+
+With the stage enables added, the first stage lacked the reset device that every later stage carries on its slow node, so its step was 8 % short at tt. It now has the same device.
+
+## Calibration at R = 1 after the later start
+
+Starting the delay line at the end of the precharge window instead of two timer stages earlier moved calibration to R = 1 at ss and at ff (lookup bench), the lowest value that the row allows, with no room for a mismatch sample. One stage earlier (`pre_t4`) still gave R = 1 at ss and 2 elsewhere. The start is back at `pre_t3`, two stages before the end of the window, which gives R = 3 or 4 at the five corners, so the later start is not among the energy cuts. The wave now stops past the selected tap instead, and the stages beyond the code never fire.
+
+## Energy attempts
+
+Each attempt is one run of `signoff sim signoff/towline_cam.toml array --corner tt` (sixteen random searches, every row extracted, loads from the extraction of `array_top`), in pJ per search. The first column is the circuit before any cut on the same loads.
+
+| Supply | Before cuts | Attempt 1 | Attempt 2 | Attempt 3 | Floor |
+|---|---|---|---|---|---|
+| vdd_array | 0.554 | 0.550 | 0.549 | 0.545 | 0.30 |
+| vdd_esl | 0.609 | 0.609 | 0.609 | 0.609 | 0.48 |
+| vdd_nsl | 1.732 | 1.595 | 1.596 | 1.595 | 1.25 |
+| vdd_write | 0.050 | 0.051 | 0.051 | 0.051 | 0.0 |
+| vdd_ctrl | 1.575 | 1.392 | 1.388 | 1.371 | 0.81 |
+| vdd_timing | 1.599 | 1.140 | 1.109 | 0.735 | 0.36 |
+| vdd_flag | 0.100 | 0.005 | 0.005 | 0.005 | 0.0 |
+| total | 6.220 | 5.342 | 5.307 | 4.910 | 3.20 |
+| most expensive search | 6.809 | 5.945 | 5.911 | 5.508 | |
+
+Attempt 1 took the fixed charge out of `ctrl` and the search-line drivers and cut the timing rail's running time. `nsl_en` is the `nsl_en` latch's own node, raised by one 3.6 um pmos, and each `sl_driver` shares one 1.0 um footer between its two nands, so the line carries 13 footers and 26 minimum pull-ups instead of 55 um of gate. The match-line discharge devices left the flag latches, whose reset is one 0.42 um nmos on `dis`, and the output stages of `dis`, `pre_b`, `active` and the strobe driver are sized to their drawn loads. The delay line's stage k runs only when the code is at least k, so the wave stops at the selected tap. The bias was enabled from the precharge timer three stages ahead of the start instead of from the discharge pulse, and the line started at the end of the window. The flag rail fell from 0.100 to 0.005 pJ, because the latches' reset no longer passes through an inverter that switched in all seventeen of them each search. R fell to 1 at ss and ff.
+
+Attempt 2 lowered the mirrored bias's current (a longer reference and nmos diode, a 4.4 um output mirror) and moved the start and the bias one timer stage earlier to lift R. The bias saved about 0.14 pJ at a given code, and the extra step that calibration then ran took most of it back.
+
+Attempt 3 replaced the mirrored bias by a switched gate drive of long starved nmos, and moved the start back to two timer stages before the end of the window (R = 3 or 4). It meets the 5.0 pJ row with 4.91 pJ, above the plan's 4.5 pJ target. The largest excesses over the floors left are in `ctrl` (0.56 pJ, the timer stages and the tapers of its drivers), the NOR search-line drivers (0.35 pJ, the nand outputs that recharge at the end of each search) and the array rail (0.25 pJ, the replica's stack charging and the coupling of the search lines into the cells).
