@@ -59,6 +59,8 @@ Lookup bench at every corner, with the word row and the replica row extracted, f
 | sf | 1.62 V, 0 C | 0 | 0 | 4 | 7 | 101 ps | 400 ps | 559 ps | 3.34 ns | 3.66 ns |
 | fs | 1.62 V, 85 C | 0 | 0 | 3 | 6 | 292 ps | 239 ps | 612 ps | 3.12 ns | 3.41 ns |
 
+The delay-line block bench (`signoff sim benches/blocks.toml delay_line --corner CORNER`, every code three times, each path through its own `ctrl`) gives steps of 139 to 149 ps at tt, 105 to 114 ps at ff and 209 to 222 ps at ss, 1.62 V, 0 C, with the shortest step from code 0 to code 1 at every corner. The bias rises 550 ps ahead of the start at tt.
+
 The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted) gave no wrong flag and no flipped cell in any sample, with R from 3 to 4, replica lags from 56 to 400 ps, strobe margins from 137 to 561 ps (sigma 137 ps) and latencies from 3.67 to 3.96 ns, from `signoff sim signoff/towline_cam.toml mismatch`. Two samples took eleven calibration searches, because a pair of replica searches disagreed once. In sample 4 word 15's own bit-15 pull-down is slow: its single miss crosses half supply 3163 ps after the request against 2856 to 3079 ps in the other samples, while the replica crosses as usual, so the lag is 56 ps and the strobe margin 137 ps, under the 150 ps that the strobe-margin row holds at the five corners. The mismatch rows (no wrong flag, a lag above 0 ps, R from 1 to 12) are met, and the low margin is listed in `signoff/pending` with the figures of the plan.
 
 The latency at ss, 3.70 ns, is inside the plan's target of 4.0 ns and the 6.0 ns limit, and so are the mismatch samples at 85 C. It fell from 4.08 ns on the drawn rows before the energy cuts, because the set pulse of the `nsl_en` latch now follows the end of the precharge window by one stage instead of three, and `nsl_en`, the latch's own node, rises in one stage from it.

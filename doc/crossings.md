@@ -49,3 +49,12 @@ From `signoff sim -j 2 --out build/crossings/delay_line benches/blocks.toml dela
 The repeat error is the largest difference between a code's delay after the second or third start and after the first, and the bias error the difference between the bias at the first start and its settled value. At every crossing each step is positive, every stage is back at its rail before each start, and `done` rises 63 to 190 ps after the strobe has fallen.
 
 The plan holds the step to at least 100 ps at ff and at most 230 ps at ss, so that two to three steps give a strobe margin inside 150 to 800 ps. Both hold at the locked corners (106.8 ps at ff, 228.0 ps at ss). At ff, 1.98 V and 0 C the shortest step, from code 7 to code 8 where the tap mux changes half, is 99.1 ps, 0.9 ps under the floor, while the lookup bench at the same crossing gives a strobe margin of 255 ps. The longest step at ss, 1.62 V, 0 C is 2.30 times this shortest one, the whole width of the plan's window, so no change of the bias current alone can meet both ends. The step follows the supply more steeply than the match line does (1.48 to 1.64 times longer from 1.98 to 1.62 V, against 1.34 to 1.53 times for the slowest single-miss crossing counted from the request, in the drift decks), and a bias with less gain from the supply would narrow it. This case stays in `signoff/pending`.
+
+The delay line has since lost its mirrored bias: its starved devices are long nmos whose gates go to vdd while it runs. The two crossings that bound the step were run again on that circuit with the same command, one crossing each (`--corner ss --at vdd=1.62 --at temp=0` and `--corner ff --at vdd=1.98 --at temp=0`):
+
+| Corner, supply, temperature | Code 0 | Step | Shortest step | Longest step | Strobe width |
+|---|---|---|---|---|---|
+| ss, 1.62 V, 0 C | 412 ps | 215.6 ps | 209.5 ps | 222.0 ps | 375 ps |
+| ff, 1.98 V, 0 C | 199 ps | 98.2 ps | 93.8 ps | 101.7 ps | 162 ps |
+
+The shortest step at ff, 1.98 V, 0 C is the first, from code 0 to code 1. The other crossings of this table and the lookup and standby crossings above were not rerun.

@@ -100,7 +100,7 @@ A match line discharged in a search was left floating once the search lines fell
 
 ## Delay step under the plan's floor at a crossing
 
-At ff, 1.98 V and 0 C, a crossing of the ranges outside the locked corners, the shortest step of the delay line is 99.1 ps against the plan's floor of 100 ps (delay-line block bench, `make crossings`). It is the step from code 7 to code 8, where the tap mux changes from one precharged half to the other, and it is 3 % under the mean step. The longest step, at ss, 1.62 V and 0 C, is 228.0 ps, 2.30 times the shortest, so a change of the bias current alone would move one end out as it brought the other in. The step grows 1.48 to 1.64 times from 1.98 to 1.62 V, more than the match line does, and a bias with less gain from the supply is the fix. It is not made yet. The lookup bench at the same crossing meets every row, with a strobe margin of 255 ps.
+At ff, 1.98 V and 0 C, a crossing of the ranges outside the locked corners, the shortest step of the delay line is 99.1 ps against the plan's floor of 100 ps (delay-line block bench, `make crossings`). It is the step from code 7 to code 8, where the tap mux changes from one precharged half to the other, and it is 3 % under the mean step. The longest step, at ss, 1.62 V and 0 C, is 228.0 ps, 2.30 times the shortest, so a change of the bias current alone would move one end out as it brought the other in. The step grows 1.48 to 1.64 times from 1.98 to 1.62 V, more than the match line does, and a bias with less gain from the supply is the fix. It is not made yet. The lookup bench at the same crossing meets every row, with a strobe margin of 255 ps. The diode-stack reference of the mirrored bias (below) was the attempt at that fix, and it did not meet both ends. With the starved devices' gates at vdd the shortest step at ff, 1.98 V, 0 C is 93.8 ps and the longest at ss, 1.62 V, 0 C 222.0 ps (delay-line block bench, schematic), so the case stays open.
 
 ## Delay-line crossings killed for memory
 
