@@ -187,3 +187,7 @@ Attempt 1 took the fixed charge out of `ctrl` and the search-line drivers and cu
 Attempt 2 lowered the mirrored bias's current (a longer reference and nmos diode, a 4.4 um output mirror) and moved the start and the bias one timer stage earlier to lift R. The bias saved about 0.14 pJ at a given code, and the extra step that calibration then ran took most of it back.
 
 Attempt 3 replaced the mirrored bias by a switched gate drive of long starved nmos, and moved the start back to two timer stages before the end of the window (R = 3 or 4). It meets the 5.0 pJ row with 4.91 pJ, above the plan's 4.5 pJ target. The largest excesses over the floors left are in `ctrl` (0.56 pJ, the timer stages and the tapers of its drivers), the NOR search-line drivers (0.35 pJ, the nand outputs that recharge at the end of each search) and the array rail (0.25 pJ, the replica's stack charging and the coupling of the search lines into the cells).
+
+## Block bench's last idle check at ss
+
+Now that `ctrl` holds the delay-line start until `done`, the block bench at ss, 1.62 V, 0 C reads code 15's path not yet idle at its last check, 25.0 ns, because its third search is still ending there. Moving the check to 27.5 ns put it inside the fourth request, which the periodic request starts at 26 ns, and every path failed it. The bench keeps its 25.0 ns check, the checks before each request pass, and the case is listed in `signoff/pending` until the bench ends its last search earlier or runs longer with no fourth request.
