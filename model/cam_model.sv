@@ -24,7 +24,7 @@ module cam_model (
   real t_miss;            // nsl_en to the slowest single-miss match line at half supply
   real t_replica;         // nsl_en to the replica match line at half supply
   real t_resolve;         // least stb delay after a half-supply crossing that reads a miss
-  real t_busy;            // req to the end of the search (done)
+  real t_done;            // stb to done, the end of the search
   real t_write;           // least we pulse that writes a cell
   real e_fixed;           // per search: ctrl, NOR search lines, flag latches
   real e_timing [CODES];  // per search: bias, delay line and strobe at each code
@@ -39,6 +39,7 @@ module cam_model (
   logic [15:0] search_key;
   logic        key_moved;
   logic        busy;
+  logic        collided;
   realtime     request_time;
   realtime     write_start;
 
@@ -87,7 +88,7 @@ module cam_model (
     t_miss    = lookup("t_miss_ps");
     t_replica = lookup("t_replica_ps");
     t_resolve = lookup("t_resolve_ps");
-    t_busy    = lookup("t_busy_ps");
+    t_done    = lookup("t_done_ps");
     t_write   = lookup("t_write_ps");
     e_fixed   = lookup("e_fixed_fj");
     e_esl     = lookup("e_esl_fj");
@@ -105,6 +106,7 @@ module cam_model (
     rflag          = 1'bx;
     energizer_key  = 'x;
     busy           = 1'b0;
+    collided       = 1'b0;
     key_moved      = 1'b0;
     searches       = 0;
     writes         = 0;
@@ -126,6 +128,10 @@ module cam_model (
     return count;
   endfunction
 
+  task automatic wait_until(input realtime at);
+    if (at > $realtime) #(at - $realtime);
+  endtask
+
   // search
   always @(posedge req) begin : search
     logic [15:0] result;
@@ -133,38 +139,46 @@ module cam_model (
     int          energized;
     real         energy;
 
-    if (rst) disable search;
-    if (busy) begin
-      // a request inside a running search leaves every flag unknown
-      match = 'x;
-      rflag = 1'bx;
-      disable search;
-    end
+    if (rst || busy) disable search;
     busy         = 1'b1;
+    collided     = 1'b0;
     request_time = $realtime;
     search_key   = key;
-    at_code      = code;
     key_moved    = 1'b0;
+
+    wait_until(request_time + t_clear);
+    match = '0;
+    rflag = 1'b0;
+
+    // the delay line reads the code once it runs, after cam_ctrl has moved it
+    wait_until(request_time + t_nsl);
+    at_code = code;
 
     // energy: fixed periphery, energizer search lines toggled, match lines of the energized rows
     energized = 1;
     for (int i = 0; i < WORDS; i++)
-      if (word[i][2:0] === key[2:0]) energized++;
-    energy = e_fixed + e_timing[at_code] + e_esl * changed_bits(energizer_key, key[2:0]) + e_ml * energized;
-    energizer_key  = key[2:0];
+      if (word[i][2:0] === search_key[2:0]) energized++;
+    energy = e_fixed + ($isunknown(at_code) ? 0.0 : e_timing[at_code])
+           + e_esl * changed_bits(energizer_key, search_key[2:0]) + e_ml * energized;
+    energizer_key  = search_key[2:0];
     energized_rows += energized;
     energy_total   += energy;
     energy_ml      += e_ml * energized;
     last_energy    = energy;
     searches++;
 
-    #(t_clear);
-    match = '0;
-    rflag = 1'b0;
+    if ($isunknown(at_code)) begin
+      wait_until(request_time + t_nsl + t_flag);
+      match = 'x;
+      rflag = 1'bx;
+      wait_until(request_time + t_nsl + t_done);
+      busy = 1'b0;
+      disable search;
+    end
 
-    #(t_nsl - t_clear + t_strobe[at_code] + t_flag);
+    wait_until(request_time + t_nsl + t_strobe[at_code] + t_flag);
     for (int i = 0; i < WORDS; i++) begin
-      if ($isunknown(word[i]) || $isunknown(search_key) || key_moved || $isunknown(at_code))
+      if ($isunknown(word[i]) || $isunknown(search_key) || key_moved || collided)
         result[i] = 1'bx;
       else if (word[i] == search_key)
         result[i] = 1'b1;
@@ -176,12 +190,20 @@ module cam_model (
       if (result[i] === 1'b1 && word[i] !== search_key) misread_flags++;
     end
     match        = result;
-    rflag        = $isunknown(at_code) ? 1'bx : !strobe_reads_miss(t_replica, at_code);
+    rflag        = collided ? 1'bx : !strobe_reads_miss(t_replica, at_code);
     last_latency = $realtime - request_time;
 
-    #(t_busy - t_nsl - t_strobe[at_code] - t_flag);
+    wait_until(request_time + t_nsl + t_strobe[at_code] + t_done);
     busy = 1'b0;
   end
+
+  // a request inside a running search leaves every flag unknown
+  always @(posedge req)
+    if (busy && $realtime != request_time) begin
+      collided = 1'b1;
+      match    = 'x;
+      rflag    = 1'bx;
+    end
 
   // key must hold from req until the flags are valid
   always @(key) if (busy) key_moved = 1'b1;
