@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
+.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
 
 all: logic stimulus gds loads
 
@@ -16,6 +16,10 @@ logic: build/cam_ctrl.vvp
 build/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+
+# the logic bench as signoff runs it, in build/logic
+logic-bench:
+	$(PYTHON) benches/logic_bench.py
 
 # the stimulus files are committed; this rewrites them from the programs
 stimulus: $(STIMULUS)
