@@ -64,7 +64,9 @@ vsupply vdd 0 {vdd}
 vctrl vdd_ctrl 0 {vdd}
 vload vdd_load 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-vreq req 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+* three searches, then a quiet tail so the last check sees the slowest path idle
+vreq req 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 14n {vdd} 14.05n 0
++ 18n 0 18.05n {vdd} 22n {vdd} 22.05n 0)
 
 * one path for each code
 xpath0 rst req 0 0 0 0 start0 bias_en0 stb0 done0 vdd vdd_ctrl vdd_load 0 timing_path
@@ -96,7 +98,7 @@ set leak = "$&leak_na"
 save i(vsupply) v(req) v(start0) v(bias_en0) v(stb0) v(done0) v(xpath0.out) v(xpath0.bias) v(start1) v(bias_en1) v(stb1) v(done1) v(xpath1.out) v(xpath1.bias) v(start2) v(bias_en2) v(stb2) v(done2) v(xpath2.out) v(xpath2.bias) v(start3) v(bias_en3) v(stb3) v(done3) v(xpath3.out) v(xpath3.bias) v(start4) v(bias_en4) v(stb4) v(done4) v(xpath4.out) v(xpath4.bias) v(start5) v(bias_en5) v(stb5) v(done5) v(xpath5.out) v(xpath5.bias) v(start6) v(bias_en6) v(stb6) v(done6) v(xpath6.out) v(xpath6.bias) v(start7) v(bias_en7) v(stb7) v(done7) v(xpath7.out) v(xpath7.bias) v(start8) v(bias_en8) v(stb8) v(done8) v(xpath8.out) v(xpath8.bias) v(start9) v(bias_en9) v(stb9) v(done9) v(xpath9.out) v(xpath9.bias) v(start10) v(bias_en10) v(stb10) v(done10) v(xpath10.out) v(xpath10.bias) v(start11) v(bias_en11) v(stb11) v(done11) v(xpath11.out) v(xpath11.bias) v(start12) v(bias_en12) v(stb12) v(done12) v(xpath12.out) v(xpath12.bias) v(start13) v(bias_en13) v(stb13) v(done13) v(xpath13.out) v(xpath13.bias) v(start14) v(bias_en14) v(stb14) v(done14) v(xpath14.out) v(xpath14.bias) v(start15) v(bias_en15) v(stb15) v(done15) v(xpath15.out) v(xpath15.bias)
 save v(xpath15.xline.slow1) v(xpath15.xline.foot1) v(xpath15.xline.tap1) v(xpath15.xline.slow2) v(xpath15.xline.foot2) v(xpath15.xline.tap2) v(xpath15.xline.slow3) v(xpath15.xline.foot3) v(xpath15.xline.tap3) v(xpath15.xline.slow4) v(xpath15.xline.foot4) v(xpath15.xline.tap4) v(xpath15.xline.slow5) v(xpath15.xline.foot5) v(xpath15.xline.tap5) v(xpath15.xline.slow6) v(xpath15.xline.foot6) v(xpath15.xline.tap6) v(xpath15.xline.slow7) v(xpath15.xline.foot7) v(xpath15.xline.tap7) v(xpath15.xline.slow8) v(xpath15.xline.foot8) v(xpath15.xline.tap8) v(xpath15.xline.slow9) v(xpath15.xline.foot9) v(xpath15.xline.tap9) v(xpath15.xline.slow10) v(xpath15.xline.foot10) v(xpath15.xline.tap10) v(xpath15.xline.slow11) v(xpath15.xline.foot11) v(xpath15.xline.tap11) v(xpath15.xline.slow12) v(xpath15.xline.foot12) v(xpath15.xline.tap12) v(xpath15.xline.slow13) v(xpath15.xline.foot13) v(xpath15.xline.tap13) v(xpath15.xline.slow14) v(xpath15.xline.foot14) v(xpath15.xline.tap14) v(xpath15.xline.slow15) v(xpath15.xline.foot15) v(xpath15.xline.tap15) v(xpath15.xline.wide0) v(xpath15.xline.wide1)
 save v(xpath15.xstrobe.delay1) v(xpath15.xstrobe.delay2) v(xpath15.xstrobe.delay3) v(xpath15.xstrobe.delay4) v(xpath15.xstrobe.delay5) v(xpath15.xstrobe.delay6) v(xpath15.xstrobe.delay7) v(xpath15.xstrobe.pulse_n) v(xpath15.xstrobe.late_n) v(xpath15.xstrobe.done_n_n) v(xpath15.xstrobe.done_n) v(xpath15.xbias.enable_n) v(xpath15.xbias.rst_b)
-tran 10p 26n
+tran 10p 30n
 
 * edges, each path from its own start
 let delay = vector(16)
@@ -173,7 +175,7 @@ end
 linearize
 let tolerance = 0.1*vsup
 let idle_ok = 1
-foreach t 190 990 1790 2500
+foreach t 190 990 1790 2750
   foreach n slow1 foot1 tap1 slow2 foot2 tap2 slow3 foot3 tap3 slow4 foot4 tap4 slow5 foot5 tap5 slow6 foot6 tap6 slow7 foot7 tap7 slow8 foot8 tap8 slow9 foot9 tap9 slow10 foot10 tap10 slow11 foot11 tap11 slow12 foot12 tap12 slow13 foot13 tap13 slow14 foot14 tap14 slow15 foot15 tap15 wide0 wide1
     let level = v(xpath15.xline.$n)[$t]
     if level > tolerance & level < vsup - tolerance
@@ -201,14 +203,14 @@ foreach t 190 990 1790 2500
   end
 end
 foreach n enable_n rst_b
-  let level = v(xpath15.xbias.$n)[2500]
+  let level = v(xpath15.xbias.$n)[2750]
   if level > tolerance & level < vsup - tolerance
     let idle_ok = 0
     echo "not idle: bias node $n"
   end
 end
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = v(xpath{$c}.bias)[2500]
+  let level = v(xpath{$c}.bias)[2750]
   if level > tolerance
     let idle_ok = 0
     echo "not idle: path $c bias"

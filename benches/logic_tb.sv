@@ -41,9 +41,8 @@ module logic_tb;
 
   cam_ctrl control (.clk, .rst_n, .search, .write, .rflag, .rst, .req, .we, .code, .ready, .cal_fail);
 
-  // The model samples code at the rising edge of req, where the delay line reads it at nsl_en.
-  // req and we therefore reach the model a buffer delay after cam_ctrl drives them, and code at
-  // once, so that the model reads the code moved at the edge that launched the search.
+  // req and we reach the model a buffer delay after cam_ctrl drives them, as through the kit
+  // buffers in front of the core
   assign #(BUFFER) core_req = req;
   assign #(BUFFER) core_we = we;
 
@@ -89,8 +88,7 @@ module logic_tb;
     total_req++;
   end
 
-  // A search that outlasts t_busy_ps leaves the model waiting, and it then answers no request
-  // until rst, so every search must reach it unless rflag is forced.
+  // every request must reach the model as a search unless rflag is forced
   int     ignored = 0;
   longint answered = 0;
 

@@ -145,6 +145,7 @@ module cam_model (
     request_time = $realtime;
     search_key   = key;
     key_moved    = 1'b0;
+    searches++;
 
     wait_until(request_time + t_clear);
     match = '0;
@@ -165,7 +166,6 @@ module cam_model (
     energy_total   += energy;
     energy_ml      += e_ml * energized;
     last_energy    = energy;
-    searches++;
 
     if ($isunknown(at_code)) begin
       wait_until(request_time + t_nsl + t_flag);

@@ -190,4 +190,4 @@ Attempt 3 replaced the mirrored bias by a switched gate drive of long starved nm
 
 ## Block bench's last idle check at ss
 
-Now that `ctrl` holds the delay-line start until `done`, the block bench at ss, 1.62 V, 0 C reads code 15's path not yet idle at its last check, 25.0 ns, because its third search is still ending there. Moving the check to 27.5 ns put it inside the fourth request, which the periodic request starts at 26 ns, and every path failed it. The bench keeps its 25.0 ns check, the checks before each request pass, and the case is listed in `signoff/pending` until the bench ends its last search earlier or runs longer with no fourth request.
+Now that `ctrl` holds the delay-line start until `done`, the block bench at ss, 1.62 V, 0 C read code 15's path not yet idle at its last check, 25.0 ns, because its third search was still ending there. Moving the check to 27.5 ns put it inside the fourth request, which the periodic request started at 26 ns, and every path failed it. The request is now a PWL of exactly three searches followed by a quiet tail, and the last check is at 27.5 ns. At ss every node is idle there (`idle_ok = 1`), and the steps are unchanged at 209.5 to 222.0 ps (`signoff sim benches/blocks.toml delay_line --corner ss`).
