@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
+.PHONY: all logic stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings flow deps test clean
 
 all: logic stimulus gds loads
 
@@ -96,6 +96,10 @@ build/array_loads.sp: $(GDS) benches/loads.py
 # the committed picture of the drawn row
 picture: build/gds/word_row.gds
 	$(PYTHON_EXE) layout/render.py build/gds/word_row.gds word_row doc/word_row.png 1400
+
+# cam_ctrl through the stock OpenROAD flow into build/flow, by the script that the flow bench runs
+flow:
+	$(PYTHON) flow/run.py
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

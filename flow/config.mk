@@ -1,0 +1,34 @@
+export CAM_CTRL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME = cam_ctrl
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(CAM_CTRL_ROOT)/rtl/cam_ctrl.sv
+export SDC_FILE = $(CAM_CTRL_ROOT)/flow/constraint.sdc
+
+# slow and fast corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# synthesis
+# the area script maps the logic behind rflag into nand gates. the speed script gave an or3 and
+# a mux2 there, 0.9 ns slower at ss, and rflag arrives late in the cycle.
+export ABC_AREA = 1
+
+# floorplan
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 5.52 5.44 74.52 73.44
+export PLACE_DENSITY = 0.5
+
+# port buffers
+# buffer_ports picks a delay cell by default, which would slow req
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
+# timing repair
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+
+# repair after the tree, with the port budgets following it
+export SKIP_CTS_REPAIR_TIMING = 1
+export CAM_CTRL_SDC = $(SDC_FILE)
+export POST_CTS_TCL = $(CAM_CTRL_ROOT)/flow/cts.tcl
