@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Margin at ff, 1.98 V, 85 C. With an 80 ps step, latch resolution and a lighter replica match line, two steps leave less than 150 ps, and a register that ends on the last too-early code gives only one to two steps. A poly-resistor bias compounds its own corner with the devices'.
      - serious
      - Step of 100 ps at ff to 230 ps at ss. The bias current is set by an NMOS with its gate at vdd, with no resistor. The replica carries a designed lag, ``code`` is R + 3, and the search device sits next to the match line so the load does not depend on the data.
-     - ``strobe_margin`` at every corner with the word row and replica row extracted. The logic bench that tries every replica boundary is pending.
+     - ``strobe_margin`` at every corner with the word row and replica row extracted. The logic bench (``logic_bench``) calibrates against every fastest-miss code from 0 to 15 and a replica that never reads a miss. The model bench holds the steps to 100 to 230 ps at every corner (``model_step_min``, ``model_step_max``).
    * - 3
      - A write at fs or sf. If the word line and the bit lines are released by the same ``we`` edge, the bit lines settle before the far word line and pull a just-written 1 down. A ``wsel`` change at the ``we`` edge glitches the old word line.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CI time. Lookup at five corners, ten mismatch samples, the model and planted faults on the lookup bench come to about 385 CPU-minutes.
      - serious
      - Each line's other cells are one load device in the lookup bench, mismatch samples preset word 15 with ``.ic``, faults aim at short benches, and the full-array bench sets ``minutes``.
-     - CI wall time recorded with each landing.
+     - CI wall time recorded with each landing. The model bench simulates blocks and one whole search a corner, and the planted circuit fault that moves a model figure reruns that bench, not the lookup bench.
    * - 6
      - Power-up. A control block with no reset starts ``nsl_en``, the bias and the flags from the operating point, so the first probe can start with ``nsl_en`` high.
      - minor
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The d_cosim boundary. Bridges default to 1 ns, an in-between ``rflag`` arrives as unknown and took the miss branch, and a bridge output is an ideal source on the core.
      - minor
      - Bridges and d_cosim itself have explicit 1 ps delays and levels from ``{vdd}``. A kit ``sky130_fd_sc_hd__buf_2`` follows each logic output. An unknown ``rflag`` counts as too early. Clock and control inputs use one threshold, since a window turns each clock edge into two.
-     - Lookup bench counts an unknown ``rflag`` at any calibration sampling edge as a wrong flag. The logic reset test is pending.
+     - Lookup bench counts an unknown ``rflag`` at any calibration sampling edge as a wrong flag. The reset test of the logic bench asserts ``rst_n`` with ``rflag`` unknown and counts every unknown output (``logic_reset``).
    * - 8
      - Calibration length. Three repeats a probe allowed 32 searches.
      - minor
      - One repeat a probe, and a second disagreement counts as too early, so calibration takes 8 to 16 searches.
-     - Lookup bench prints ``cal_searches``. The logic bench with a disagreeing replica is pending.
+     - Lookup bench prints ``cal_searches``. The logic bench runs a replica that splits once and twice at its boundary (``logic_bench``).
    * - 9
      - Standby at ff and 85 C. Minimum-length cell pull-ups draw about 3.4 uA against the 2 uA stretch row.
      - minor
@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Starting the delay line ahead of ``nsl_en``. A start gated by the end of the precharge window alone falls when ``req`` falls, which at ss comes before the strobe of the highest codes, and a start that fell with ``done`` while the window was still open would fire again. The flag latch also reads a falling match line as a miss while it is still at 0.75 to 0.9 vdd, so a start at the end of the window left R at 1 at ss, sf and fs.
      - serious
      - A latch ``armed`` is set by the discharge pulse and cleared with ``nsl_en`` by ``done`` or ``rst``. The start is ``armed`` and (``pre_t3`` inverted, or the ``nsl_en`` latch), so it rises two timer stages before the window ends, holds after ``req`` falls, and falls once with ``done``. A code that strobes before precharge ends reads the replica as a match, which is what too early means.
-     - Lookup bench: every stage idle before each discharge, nine calibration searches with no split pair and R from 3 to 4 at the five corners. Reset during a search is left to the logic bench (pending).
+     - Lookup bench: every stage idle before each discharge, nine calibration searches with no split pair and R from 3 to 4 at the five corners. The reset test asserts ``rst_n`` inside calibration, writes and searches (``logic_reset``).
    * - 25
      - The drawn row's wire load. Each line of the drawn cells carries two to four times the schematic's estimate (match line 15.4 fF against 5.8 fF), and at ss an exact hit on the extracted row stood at 0.79 vdd at the end of evaluation.
      - serious

@@ -69,15 +69,20 @@ The flag latch reads a falling match line as a miss while the line is still well
 
 ### Drawn word row
 
-`layout/word_row.py` draws the XOR cell, the NOR cell and the energizer as cells of their own and builds the word row and the replica row from them, with plain rectangles in `klayout.db` under the kit's ordinary rules. Every cell is 5.2 um tall with the same tracks: the vss rail at the bottom, the sl and slb gate contacts, the match line, the word line, the storage nmos, the storage pmos and the vdd rail on top, and every cell ties its own wells. Bit lines and search lines run vertically on met2. From left to right the row holds the energizer (2.8 um), the precharge pmos with the keeper and clamp (7.3 um), the three XOR cells (5.4 um each) and the thirteen NOR cells (3.4 um each), so bit 15 is farthest from the latch. The three miss wires of the energizer run on met1 in a channel under the row. Every port is labelled on metal in the top cell, and every storage node as `xbitN_d` and `xbitN_db`.
+`layout/word_row.py` draws the XOR cell, the NOR cell and the energizer as cells of their own and builds the word row and the replica row from them, with plain rectangles in `klayout.db` under the kit's ordinary rules. Every cell has the same tracks: the vss rail at the bottom, the sl and slb gate contacts, the match line, the word line, the storage nmos, the storage pmos and the vdd rail on top, and every cell ties its own wells. Bit lines, search lines and the spines that reach every row (`dis`, `pre_b`, `active`, `stb`) run vertically on met2 over the whole pitch, so rows stacked at the pitch join them. From left to right the row holds the precharge pmos with the keeper and clamp (7.3 um), the energizer (3.0 um), the three XOR cells (5.4 um each) and the thirteen NOR cells (3.4 um each), so bit 15 is farthest from the flag latch. The three miss wires from the XOR cells to the energizer run on met3 over the XOR cells. Every port is labelled on metal in the top cell, and every storage node as `xbitN_d` and `xbitN_db`.
 
-| Cell | Width | Height | Area (`signoff run signoff/word_row.toml`) |
+The row is a tile of the array. A tile spans 4.63 um from the middle of its vss rail to the middle of its vdd rail, and alternate rows are mirrored so that neighbours share a rail with its tap strip. The replica row is a tile with the same outline, with its ties and its `pre` inside it. `array_top` places words 13, 14 and 15 and the replica at the array's pitch and orientation, so that DRC and LVS see both rail junctions and the replica's.
+
+| Cell | Width | Height (outline) | Area (`signoff run signoff/word_row.toml`) |
 |---|---|---|---|
-| nor_cell | 3.4 um | 5.2 um | 17.8 um2 |
-| xor_cell | 5.4 um | 5.2 um, 6.8 um with its miss wire | 36.9 um2 |
-| energizer | 2.8 um | 5.2 um, 6.8 um with its inputs | 19.1 um2 |
-| word_row | 70.5 um | 6.9 um | 484.0 um2 |
-| replica_row | 71.9 um | 6.8 um | 491.1 um2 |
+| nor_cell | 3.4 um | 5.23 um | 17.8 um2 |
+| xor_cell | 5.4 um | 5.23 um | 28.2 um2 |
+| energizer | 3.0 um | 5.23 um | 15.7 um2 |
+| word_row | 70.7 um | 5.23 um | 369.8 um2 |
+| replica_row | 70.7 um | 5.23 um | 369.8 um2 |
+| array_top (three words and the replica) | 70.7 um | 19.18 um | 1356 um2 |
+
+The seventeen tiles of the array take 70.7 um by 79.3 um (17 pitches and the two outer rail edges), 5607 um2, computed from the pitch.
 
 ![The drawn word row](doc/word_row.png)
 
@@ -152,6 +157,44 @@ Temperature drift is run by `make drift-temperature`, outside CI. The bench cali
 No search gave a wrong flag. At ss the slowest single-miss crossing moves by 22 ps from 0 to 85 C, while the calibrated code moves by one, so the code calibrated hot keeps 606 ps cold and the code calibrated cold keeps 343 ps hot. At ff both ends calibrate to the same code.
 
 The corners' crossings of the supply and temperature ranges are in `doc/crossings.md`.
+
+### Logic bench and reset test
+
+The logic bench runs `cam_ctrl` with the real-number model in Icarus (`benches/logic_tb.sv`, driven by `benches/logic_bench.py`), on the committed parameter set `tests/cases/model_logic.params`, so no transistor corner bears on it. The bench calibrates against every fastest-miss code from 0 to 15 and against a replica that never reads a miss, by moving `t_replica_ps` alone in copies written to its run folder, and against a replica that disagrees with itself at the boundary code, once and twice. Random searches and writes are presented through the `ready` handshake, and every flag is compared with the stored words. The reset test asserts `rst_n` at seeded points inside calibration, writes and searches, with `rflag` unknown, and counts every output of `cam_ctrl` that is unknown at a clock edge. From `signoff sim signoff/towline_cam.toml logic` (`make logic-bench`), 23 runs in under a second:
+
+| Case | Result |
+|---|---|
+| fastest miss at codes 0 to 15 and never | code R + 3 (saturated at 15) every time, `cal_fail` only for never, eight calibration searches each |
+| replica split at its boundary, once and twice | ten calibration searches, a second split counted as too early |
+| handshake | 147 searches and 84 writes run with as many `req` and `we` pulses, 17 presentations with `ready` low and none of them run |
+| flags | 288 searches, 4608 flags compared with the stored words, none wrong |
+| reset | 20 resets, no unknown output from the first clock after reset on, calibration rerun each time |
+| `failures`, `unknown_outputs` | 0, 0 |
+
+### Calibration logic through the stock flow
+
+`cam_ctrl` is placed and routed by the stock OpenROAD flow (ORFS, platform sky130hd) from `flow/config.mk` and `flow/constraint.sdc`, with `clk` at 125 MHz. `flow/run.py` runs the flow to the routed design, then times `6_final.odb` with its extracted parasitics in one OpenROAD session a corner, each with that corner's Liberty alone and a 5 % derate (late 1.05, early 0.95). The flow repairs both corners with a hold margin of 0.1 ns, and a hook after the clock tree (`flow/cts.tcl`) repairs timing and moves the clock pin of the gate that makes `req` onto the root of the tree. The `flow` bench of `signoff/towline_cam.toml` runs the same script (`make flow`, about 80 s on two threads).
+
+| Figure | Limit | Value |
+|---|---|---|
+| routing violations, detailed route of the final design | 0 | 0 |
+| setup slack, ss_100C_1v60 | at least 0 | 0.483 ns |
+| hold slack, ss_100C_1v60 | at least 0 | 0.398 ns |
+| setup slack, ff_n40C_1v95 | at least 0 | 1.005 ns |
+| hold slack, ff_n40C_1v95 | at least 0 | 0.158 ns |
+
+The routed block holds 220 cells, 54 of them tap cells, with 1424 um2 of cell area in a core of 69.0 by 68.0 um. The slow Liberty is the kit's ss_100C_1v60, and the colder ss_n40C_1v60, about 20 % slower, was not timed. Both corners use the flow's nominal extraction.
+
+`req` is `clk` gated in one AND gate by the latch output `gate` and by the reset, so it is a clock. The SDC declares it a combinational generated clock on the `req` port, and the ports on the core's side count from it. OpenSTA infers no gating check for a gate that drives only a port, so the gate leg is checked by a data check against the AND gate's clock pin: `gate` must settle 0.1 ns before `clk` rises and may move only 0.1 ns after it falls. The reset leg needs no such check, because the synchroniser releases the reset while `gate` is low.
+
+| Port | Counted from | Late limit | Early limit |
+|---|---|---|---|
+| search, write | mean clock arrival at the registers | 2.5 ns | 0.3 ns |
+| rflag | req | 5.5 ns rising, 1.0 ns falling | 0.2 ns |
+| rst_n | asynchronous | 8.0 ns to the synchroniser | no hold check |
+| code | req | settled 2.0 ns after req | held until 2.0 ns before req |
+| we | mean clock arrival at the registers | settled 1.0 ns before the rising edge | 0 |
+| rst, ready, cal_fail | mean clock arrival at the registers | settled 4.0 ns before the rising edge | 0 |
 
 ## Interface
 

@@ -191,3 +191,7 @@ Attempt 3 replaced the mirrored bias by a switched gate drive of long starved nm
 ## Block bench's last idle check at ss
 
 Now that `ctrl` holds the delay-line start until `done`, the block bench at ss, 1.62 V, 0 C read code 15's path not yet idle at its last check, 25.0 ns, because its third search was still ending there. Moving the check to 27.5 ns put it inside the fourth request, which the periodic request started at 26 ns, and every path failed it. The request is now a PWL of exactly three searches followed by a quiet tail, and the last check is at 27.5 ns. At ss every node is idle there (`idle_ok = 1`), and the steps are unchanged at 209.5 to 222.0 ps (`signoff sim benches/blocks.toml delay_line --corner ss`).
+
+## Model searches that never ended
+
+The first cut of the real-number model waited a fixed time from the request to the end of a search. With the logic bench's parameter set that time came before the flags at codes 14 and 15, the wait went negative, and Icarus took it as a very long one, so the model answered no later request and calibration read a stale `rflag` at boundaries 13 to never. The same cut read `code` at the rising edge of `req`, in the time step in which `cam_ctrl` moves it, and it could not see a second request during a search, because its one process was still waiting. The model now waits for absolute instants (no wait is ever negative), ends a search a fixed time after its own strobe (`t_done_ps`), reads `code` when the delay line runs (`t_nsl_ps` after the request), and a second process marks every flag unknown when a request arrives inside a search. The logic bench then passed all 23 runs.
