@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings flow deps test clean
+.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings flow plots deps test clean
 
 all: logic stimulus gds loads
 
@@ -104,6 +104,10 @@ picture: build/gds/word_row.gds
 # cam_ctrl through the stock OpenROAD flow into build/flow, by the script that the flow bench runs
 flow:
 	$(PYTHON) flow/run.py
+
+# the datasheet's curves, from the run folder of the last signoff run of towline_cam
+plots:
+	$(PYTHON) doc/plots.py build/signoff/towline_cam doc
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
