@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic stimulus gds loads picture lookup array standby mismatch blocks drift drift-temperature crossings deps test clean
+.PHONY: all logic stimulus gds loads picture lookup array standby mismatch model blocks drift drift-temperature crossings deps test clean
 
 all: logic stimulus gds loads
 
@@ -23,7 +23,7 @@ stimulus: $(STIMULUS)
 $(STIMULUS): benches/program.py
 	$(PYTHON) benches/program.py benches
 
-lookup array standby mismatch: all
+lookup array standby mismatch model: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 blocks: all

@@ -127,40 +127,52 @@ module cam_model (
   endfunction
 
   // search
-  always @(posedge req) begin : search
+  // A request inside a running search aborts it and leaves every flag unknown. The check sits in a
+  // block of its own, because the search block does not see a request edge while it runs.
+  event start;
+
+  always @(posedge req)
+    if (!rst) begin
+      if (busy) begin
+        disable search;
+        match = 'x;
+        rflag = 1'bx;
+        busy  = 1'b0;
+      end else begin
+        busy         = 1'b1;
+        request_time = $realtime;
+        key_moved    = 1'b0;
+        -> start;
+      end
+    end
+
+  always @(start) begin : search
     logic [15:0] result;
     logic [3:0]  at_code;
     int          energized;
     real         energy;
 
-    if (rst) disable search;
-    if (busy) begin
-      // a request inside a running search leaves every flag unknown
-      match = 'x;
-      rflag = 1'bx;
-      disable search;
-    end
-    busy         = 1'b1;
-    request_time = $realtime;
-    search_key   = key;
-    at_code      = code;
-    key_moved    = 1'b0;
+    #(t_clear);
+    match = '0;
+    rflag = 1'b0;
+
+    // Key and code are taken once dis has cleared the flags, because both may change on the
+    // clock edge that raises req (cam_ctrl registers code on it).
+    search_key = key;
+    at_code    = code;
+    key_moved  = 1'b0;
 
     // energy: fixed periphery, energizer search lines toggled, match lines of the energized rows
     energized = 1;
     for (int i = 0; i < WORDS; i++)
-      if (word[i][2:0] === key[2:0]) energized++;
-    energy = e_fixed + e_timing[at_code] + e_esl * changed_bits(energizer_key, key[2:0]) + e_ml * energized;
-    energizer_key  = key[2:0];
+      if (word[i][2:0] === search_key[2:0]) energized++;
+    energy = e_fixed + e_timing[at_code] + e_esl * changed_bits(energizer_key, search_key[2:0]) + e_ml * energized;
+    energizer_key  = search_key[2:0];
     energized_rows += energized;
     energy_total   += energy;
     energy_ml      += e_ml * energized;
     last_energy    = energy;
     searches++;
-
-    #(t_clear);
-    match = '0;
-    rflag = 1'b0;
 
     #(t_nsl - t_clear + t_strobe[at_code] + t_flag);
     for (int i = 0; i < WORDS; i++) begin

@@ -1,0 +1,3 @@
+model bench case deck
+.include $ROOT/benches/array_loads.sp
+.end

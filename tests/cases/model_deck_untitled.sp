@@ -1,0 +1,2 @@
+.include $ROOT/benches/array_loads.sp
+.end
