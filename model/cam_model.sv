@@ -140,6 +140,12 @@ module cam_model (
     real         energy;
 
     if (rst || busy) disable search;
+    if (req !== 1'b1 || rst !== 1'b0) begin
+      // an unknown request or reset leaves every flag unknown
+      match = 'x;
+      rflag = 1'bx;
+      disable search;
+    end
     busy         = 1'b1;
     collided     = 1'b0;
     request_time = $realtime;
