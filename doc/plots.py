@@ -123,6 +123,45 @@ def energy(run, out):
     save(figure, out, "energy.png")
 
 
+# strobe delay against code
+def strobe_delay(run, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in ("ss", "tt", "ff"):
+        path = run / "spec" / "model" / corner / "model_strobe.csv"
+        if not path.is_file():
+            raise SystemExit(f"{path}: missing")
+        with path.open() as handle:
+            rows = list(csv.DictReader(handle))
+        if len(rows) != 16:
+            raise SystemExit(f"{path}: {len(rows)} codes, expected 16")
+        axis.plot([int(row["code"]) for row in rows], [float(row["strobe_ps"]) / 1e3 for row in rows],
+                  marker="o", markersize=3, linewidth=1, label=corner)
+    axis.set_xlabel("code")
+    axis.set_ylabel("nsl_en to stb (ns)")
+    axis.set_title("strobe delay against code (model bench, timing deck, schematic)", fontsize=9)
+    axis.legend(fontsize=7)
+    save(figure, out, "strobe_delay.png")
+
+
+# model latency against one search on transistors
+def model_latency(run, out):
+    model, transistors = [], []
+    for corner in CORNERS:
+        folder = run / "spec" / "model" / corner
+        found = figures(folder / "command.log")
+        model.append(need(found, "latency_ns", folder))
+        transistors.append(need(found, "transistor_latency_ns", folder))
+    figure, axis = plt.subplots(figsize=SIZE)
+    places = range(len(CORNERS))
+    axis.bar([x - 0.2 for x in places], transistors, width=0.4, label="transistors, extracted rows")
+    axis.bar([x + 0.2 for x in places], model, width=0.4, label="model")
+    axis.set_xticks(list(places), CORNERS)
+    axis.set_ylabel("latency (ns)")
+    axis.set_title("search latency at the model's code, model against transistors (model bench)", fontsize=9)
+    axis.legend(fontsize=7)
+    save(figure, out, "model_latency.png")
+
+
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "towline_cam"
     out = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
@@ -132,6 +171,8 @@ def main(argv):
     search_waveforms(run, out)
     margins(run, out)
     energy(run, out)
+    strobe_delay(run, out)
+    model_latency(run, out)
 
 
 if __name__ == "__main__":

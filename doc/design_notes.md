@@ -195,3 +195,7 @@ Now that `ctrl` holds the delay-line start until `done`, the block bench at ss, 
 ## Model searches that never ended
 
 The first cut of the real-number model waited a fixed time from the request to the end of a search. With the logic bench's parameter set that time came before the flags at codes 14 and 15, the wait went negative, and Icarus took it as a very long one, so the model answered no later request and calibration read a stale `rflag` at boundaries 13 to never. The same cut read `code` at the rising edge of `req`, in the time step in which `cam_ctrl` moves it, and it could not see a second request during a search, because its one process was still waiting. The model now waits for absolute instants (no wait is ever negative), ends a search a fixed time after its own strobe (`t_done_ps`), reads `code` when the delay line runs (`t_nsl_ps` after the request), and a second process marks every flag unknown when a request arrives inside a search. The logic bench then passed all 23 runs.
+
+## Footer of the delay stages left high after a long search
+
+The model bench's timing deck measured the longest delay step at ss as 232.9 ps (code 13 to 14) against the plan's 230 ps, while the other steps were 199 to 217 ps. Saving the taps showed that at codes 14 and 15 the whole wave started late, tap 1 by 15 and 24 ps, and only on the second search at such a code. The shared footer node `stage_sink` floats while `start` is low, and the resets at the end of a search at code 14 or 15 left it at 0.19 to 0.32 V at ss, against near 0 V after shorter codes, so the first stage of the next search waited for the footer to discharge it. A 0.42 um nmos driven by the inverted bias now holds `stage_sink` at vss between searches, when no starved device conducts. The longest step at ss is 223.8 ps and the shortest at ff 105.7 ps (`signoff sim signoff/towline_cam.toml model --corner ss,ff`, schematic timing blocks).
