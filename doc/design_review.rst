@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). Cases 25 to 28 came with the drawing of the word row and the replica row. Cases 29 to 36 came with a reading of the drawn rows' netlists and rail currents, and of the energy plan that followed, and were taken up with the tiles, the loads written from the drawing and the energy cuts. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). Cases 25 to 28 came with the drawing of the word row and the replica row. Cases 29 to 36 came with a reading of the drawn rows' netlists and rail currents, and of the energy plan that followed, and were taken up with the tiles, the loads written from the drawing and the energy cuts. Cases 37 to 39 came with the model, its bench and the logic bench. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - minor
      - Energy comes first, with the tiles, ``array_top`` and the generated loads. The replica's neighbours, the boundary check and the recorded runs follow the model.
      - Pending (``boundary_check`` and the figures of the plan in ``signoff/pending``).
+   * - 37
+     - A planted fault in the model's figures that nothing catches. A delay-line stage sized wrong moves the model's strobe delays, but the model takes its parameters from the same faulty line, calibration absorbs the slip, and the latency comparison runs at the calibrated code.
+     - serious
+     - The model bench prints its smallest and largest delay step over the sixteen codes, and rows of the project's own hold them to the plan's 100 to 230 ps at every corner. The planted fault draws the starved nmos of stage 12 twice as long, above every calibrated code.
+     - ``model_step_min`` and ``model_step_max`` at every corner, and the fault ``delay_stage12_long`` against ``model_step_max``.
+   * - 38
+     - The logic bench has no corner, and the model's parameters exist only in the model bench's run folders, which benches do not share.
+     - minor
+     - The logic bench runs on a committed parameter set (``tests/cases/model_logic.params``), and varies only the replica's crossing in copies in its own run folder.
+     - ``logic_bench`` and ``logic_reset``.
+   * - 39
+     - A search at code 14 or 15 left the shared footer node of the delay stages at 0.19 to 0.32 V at ss, floating while ``start`` was low, so the next search's first stage started 15 to 24 ps late and the longest step read 232.9 ps against 230 ps (model bench, timing deck).
+     - serious
+     - A 0.42 um nmos driven by the inverted bias holds the footer node at vss between searches, when no starved device conducts.
+     - ``model_step_max`` at every corner, measured on the second of two back-to-back searches at each code.

@@ -157,7 +157,7 @@ def model_latency(run, out):
     axis.bar([x + 0.2 for x in places], model, width=0.4, label="model")
     axis.set_xticks(list(places), CORNERS)
     axis.set_ylabel("latency (ns)")
-    axis.set_title("search latency at the model's code, model against transistors (model bench)", fontsize=9)
+    axis.set_title("latency at the model's code (model bench)", fontsize=9)
     axis.legend(fontsize=7)
     save(figure, out, "model_latency.png")
 

@@ -33,35 +33,52 @@ The replica row copies word 15's slowest case, a bit-15 miss straight after an e
 
 ## Results
 
-The word row and the replica row are drawn (`layout/word_row.py`), and every bench that holds them simulates their netlists as extracted by Magic (capacitance only), while the rest of the macro is simulated from its schematics with junction areas and estimated wire loads. In the lookup, mismatch and drift benches the fifteen other words are lumped loads, and the lines that reach every row carry their wire, all written by `benches/loads.py` from the extraction of `array_top` into `benches/array_loads.sp`. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/NAME/report.json`. The model does not exist yet.
+The word row and the replica row are drawn (`layout/word_row.py`), and every bench that holds them simulates their netlists as extracted by Magic (capacitance only), while the rest of the macro is simulated from its schematics with junction areas and estimated wire loads. In the lookup, mismatch and drift benches the fifteen other words are lumped loads, and the lines that reach every row carry their wire, all written by `benches/loads.py` from the extraction of `array_top` into `benches/array_loads.sp`. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/NAME/report.json`. The model's figures come from the model bench (`signoff sim signoff/towline_cam.toml model --corner CORNER`), whose parameters are measured on block decks at the same corner.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| search_typical, wrong flags | 0 | 0 | lookup, extracted rows |
-| cells_kept, flipped cells | 0 | 0 | lookup, extracted rows |
-| latency, request to valid flags | 6.0 ns | 2.60 ns | lookup, extracted rows |
-| strobe_margin | 150 to 800 ps | 358 ps | lookup, extracted rows |
-| replica_lag (project row) | at least 30 ps | 129 ps | lookup, extracted rows |
-| replica_code, R (project row) | 1 to 12 | 4 | lookup, extracted rows |
-| row_reads, drawn word row alone | 0 | 0 | row, extracted row |
-| array_typical, wrong flags and flipped cells | 0 | 0 | array, extracted rows |
-| energy per random search | 5.0 pJ | 4.91 pJ | array, extracted rows |
-| standby current, 27 C | 0.5 uA | 0.024 uA | standby, extracted rows |
-| standby current, ff, 85 C (stretch) | 2.0 uA | 1.63 uA | standby, extracted rows |
+The figures below come from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, which gave SIGNOFF PASS on both configurations.
 
-Lookup bench at every corner, with the word row and the replica row extracted, from `signoff sim signoff/towline_cam.toml lookup --corner CORNER` on the present circuit. The last column is the latency of the drawn rows before they were tiles and before the energy cuts, from the same command on that circuit (commit a8c9aac).
+| Row | Limit | tt | Model, tt | Bench |
+|---|---|---|---|---|
+| search_typical, wrong flags | 0 | 0 | 0 in 10,000 random searches | lookup, extracted rows |
+| cells_kept, flipped cells | 0 | 0 | | lookup, extracted rows |
+| latency, request to valid flags | 6.0 ns | 2.60 ns | 2.53 ns (2.52 ns on transistors at the same code) | lookup, extracted rows; model |
+| strobe_margin | 150 to 800 ps | 358 ps | | lookup, extracted rows |
+| replica_lag (project row) | at least 30 ps | 131 ps | | lookup, extracted rows |
+| replica_code, R (project row) | 1 to 12 | 4 | 4 | lookup, extracted rows; model |
+| row_reads, drawn word row alone | 0 | 0 | | row, extracted row |
+| array_typical, wrong flags and flipped cells | 0 | 0 | | array, extracted rows |
+| energy per random search | 5.0 pJ | 4.92 pJ | 4.78 pJ | array, extracted rows; model |
+| standby current, 27 C | 0.5 uA | 0.024 uA | 0.011 uA, from block idle currents | standby, extracted rows; model |
+| standby current, ff, 85 C (stretch) | 2.0 uA | 1.63 uA | | standby, extracted rows |
+| model_latency, model against transistors | 15 % | | 0.24 % | model |
+| ml_energy, match-line energy against every line precharged (stretch) | 25 % | | 18.5 % | model |
+| model_step_min, model_step_max (project rows) | 100 to 230 ps | | 137.2 to 149.8 ps | model, schematic timing blocks |
+| logic_bench, logic_reset | 0 | | 0 failures, 0 unknown outputs | logic |
+| flow_routed and the four slacks | 0 violations, slack at least 0 | | 0, 0.483, 0.398, 1.005, 0.158 ns | flow |
+
+Lookup bench at every corner, with the word row and the replica row extracted (`signoff sim signoff/towline_cam.toml lookup --corner CORNER` gives the same figures). The last column is the latency of the drawn rows before they were tiles and before the energy cuts, from the same command on that circuit (commit a8c9aac).
 
 | Corner | Supply, temperature | Wrong flags | Flipped cells | R | Code | Replica lag | Strobe margin | Margin at code 8 | Latency | Latency before |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V, 27 C | 0 | 0 | 4 | 7 | 129 ps | 358 ps | 503 ps | 2.60 ns | 2.70 ns |
-| ss | 1.62 V, 0 C | 0 | 0 | 3 | 6 | 184 ps | 292 ps | 714 ps | 3.70 ns | 4.08 ns |
-| ff | 1.98 V, 85 C | 0 | 0 | 4 | 7 | 143 ps | 262 ps | 373 ps | 1.97 ns | 2.15 ns |
-| sf | 1.62 V, 0 C | 0 | 0 | 4 | 7 | 101 ps | 400 ps | 559 ps | 3.34 ns | 3.66 ns |
-| fs | 1.62 V, 85 C | 0 | 0 | 3 | 6 | 292 ps | 239 ps | 612 ps | 3.12 ns | 3.41 ns |
+| tt | 1.80 V, 27 C | 0 | 0 | 4 | 7 | 131 ps | 358 ps | 503 ps | 2.60 ns | 2.70 ns |
+| ss | 1.62 V, 0 C | 0 | 0 | 3 | 6 | 185 ps | 290 ps | 723 ps | 3.70 ns | 4.08 ns |
+| ff | 1.98 V, 85 C | 0 | 0 | 4 | 7 | 143 ps | 261 ps | 369 ps | 1.97 ns | 2.15 ns |
+| sf | 1.62 V, 0 C | 0 | 0 | 4 | 7 | 98 ps | 414 ps | 588 ps | 3.36 ns | 3.66 ns |
+| fs | 1.62 V, 85 C | 0 | 0 | 3 | 6 | 298 ps | 253 ps | 624 ps | 3.12 ns | 3.41 ns |
 
-The delay-line block bench (`signoff sim benches/blocks.toml delay_line --corner CORNER`, every code three times, each path through its own `ctrl`) gives steps of 139 to 149 ps at tt, 105 to 114 ps at ff and 209 to 222 ps at ss, 1.62 V, 0 C, with the shortest step from code 0 to code 1 at every corner. The bias rises 550 ps ahead of the start at tt.
+The model bench at every corner, from the same run (`signoff sim signoff/towline_cam.toml model --corner CORNER` gives the same figures). The model calibrates through `cam_ctrl` on its own parameters, and the transistor search runs at the model's code.
 
-The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted) gave no wrong flag and no flipped cell in any sample, with R from 3 to 4, replica lags from 56 to 400 ps, strobe margins from 137 to 561 ps (sigma 137 ps) and latencies from 3.67 to 3.96 ns, from `signoff sim signoff/towline_cam.toml mismatch`. Two samples took eleven calibration searches, because a pair of replica searches disagreed once. In sample 4 word 15's own bit-15 pull-down is slow: its single miss crosses half supply 3163 ps after the request against 2856 to 3079 ps in the other samples, while the replica crosses as usual, so the lag is 56 ps and the strobe margin 137 ps, under the 150 ps that the strobe-margin row holds at the five corners. The mismatch rows (no wrong flag, a lag above 0 ps, R from 1 to 12) are met, and the low margin is listed in `signoff/pending` with the figures of the plan.
+| Corner | Model code | Latency, transistors | Latency, model | Error | Energy, model | Delay steps | Strobe margin, transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 2.522 ns | 2.528 ns | 0.24 % | 4.78 pJ | 137.2 to 149.8 ps | 346 ps |
+| ss | 7 | 3.778 ns | 3.794 ns | 0.41 % | 3.77 pJ | 198.7 to 223.9 ps | 494 ps |
+| ff | 8 | 2.023 ns | 2.027 ns | 0.21 % | 6.11 pJ | 105.7 to 114.7 ps | 360 ps |
+| sf | 7 | 3.220 ns | 3.226 ns | 0.19 % | 3.70 pJ | 166.7 to 185.7 ps | 397 ps |
+| fs | 7 | 3.211 ns | 3.225 ns | 0.43 % | 3.98 pJ | 182.2 to 197.1 ps | 423 ps |
+
+The delay-line block bench (`signoff sim benches/blocks.toml delay_line --corner CORNER`, every code three times, each path through its own `ctrl`) gave steps of 139 to 149 ps at tt, 105 to 114 ps at ff and 209 to 222 ps at ss, 1.62 V, 0 C, with the shortest step from code 0 to code 1 at every corner, on the delay line before its footer clamp was added, and has not been rerun since. It measures the first search after reset, while the model bench measures the second of two searches at each code, as the macro runs. The bias rises 550 ps ahead of the start at tt.
+
+The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted) gave no wrong flag and no flipped cell in any sample, with R from 3 to 4, replica lags from 197 to 450 ps, strobe margins from 181 to 577 ps and latencies from 3.70 to 4.01 ns, each sample in nine calibration searches. The three devices that the footer clamp added to the delay line changed the order of the mismatch draws, so these are other samples than before. The earlier draw with the same seed had one sample (sample 4) whose bit-15 pull-down in word 15 was slow, with a lag of 56 ps and a margin of 137 ps, under the 150 ps that the strobe-margin row holds at the five corners. No row gates the mismatch margin, and the case stays listed in `signoff/pending` until a longer run shows the spread.
 
 The latency at ss, 3.70 ns, is inside the plan's target of 4.0 ns and the 6.0 ns limit, and so are the mismatch samples at 85 C. It fell from 4.08 ns on the drawn rows before the energy cuts, because the set pulse of the `nsl_en` latch now follows the end of the precharge window by one stage instead of three, and `nsl_en`, the latch's own node, rises in one stage from it.
 
@@ -106,14 +123,14 @@ Each block group has its own supply pin on `cam_core`, and the full-array bench 
 |---|---|---|---|---|---|
 | cells, energizers and match lines | vdd_array | 0.55 pJ | 0.54 pJ | 11.1 % | 0.30 pJ |
 | energizer search lines and XOR outputs | vdd_esl | 0.61 pJ | 0.61 pJ | 12.4 % | 0.48 pJ |
-| NOR search lines | vdd_nsl | 1.73 pJ | 1.59 pJ | 32.5 % | 1.25 pJ |
+| NOR search lines | vdd_nsl | 1.73 pJ | 1.59 pJ | 32.4 % | 1.25 pJ |
 | bit and word lines | vdd_write | 0.05 pJ | 0.05 pJ | 1.0 % | 0.0 pJ |
 | ctrl: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.58 pJ | 1.37 pJ | 27.9 % | 0.81 pJ |
-| delay line, bias and strobe driver | vdd_timing | 1.60 pJ | 0.73 pJ | 15.0 % | 0.36 pJ |
+| delay line, bias and strobe driver | vdd_timing | 1.60 pJ | 0.74 pJ | 15.1 % | 0.36 pJ |
 | flag latches | vdd_flag | 0.10 pJ | 0.005 pJ | 0.1 % | 0.0 pJ |
-| total | | 6.22 pJ | 4.91 pJ | | 3.20 pJ |
+| total | | 6.22 pJ | 4.92 pJ | | 3.20 pJ |
 
-The energy row (5.0 pJ) is met with 4.91 pJ, above the plan's 4.5 pJ target. The most expensive search of the sixteen took 5.51 pJ. The cuts took fixed charge out of `ctrl` (less gate on `nsl_en`, no match-line discharge on `dis`, output stages sized to their drawn loads) and out of the timing rail, whose line now stops at the selected tap and whose bias draws no standing current. The NOR search lines are the largest group, and the charge drawn as they rise is about their floor.
+The energy row (5.0 pJ) is met with 4.92 pJ, above the plan's 4.5 pJ target. The most expensive search of the sixteen took 5.52 pJ. The footer clamp of the delay line added about 9 fJ a search to the timing rail. The cuts took fixed charge out of `ctrl` (less gate on `nsl_en`, no match-line discharge on `dis`, output stages sized to their drawn loads) and out of the timing rail, whose line now stops at the selected tap and whose bias draws no standing current. The NOR search lines are the largest group, and the charge drawn as they rise is about their floor.
 
 ### Standby by block group
 
@@ -124,9 +141,9 @@ Clock stopped, data held, from `signoff sim signoff/towline_cam.toml standby --c
 | vdd_array | 0.0093 uA | 0.681 uA |
 | vdd_esl | 0.0011 uA | 0.190 uA |
 | vdd_nsl | 0.0031 uA | 0.051 uA |
-| vdd_write | 0.0026 uA | 0.042 uA |
+| vdd_write | 0.0029 uA | 0.042 uA |
 | vdd_ctrl | 0.0049 uA | 0.444 uA |
-| vdd_timing | 0.0022 uA | 0.156 uA |
+| vdd_timing | 0.0022 uA | 0.154 uA |
 | vdd_flag | 0.0005 uA | 0.066 uA |
 | total | 0.024 uA | 1.63 uA |
 
@@ -138,14 +155,14 @@ The code is set once, by the calibration after reset. Two decks calibrate at one
 
 | Corner | 1.98 to 1.62 V: code, margin | 1.62 to 1.98 V: code, margin | Source |
 |---|---|---|---|
-| ff | 7, 370 ps | 7, 259 ps | extracted rows |
+| ff | 7, 376 ps | 7, 260 ps | extracted rows |
 | tt | 7, 541 ps | 6, 175 ps | earlier schematic |
 | ss | 7, 606 ps | 6, 181 ps | earlier schematic |
 | ff | 7, 493 ps | 6, 159 ps | earlier schematic |
 | sf | 7, 616 ps | 6, 191 ps | earlier schematic |
 | fs | 7, 480 ps | 7, 280 ps | earlier schematic |
 
-No search gave a wrong flag. The stage current of the delay line follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings` on the mirrored bias that the line had before the energy cuts, not rerun since). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff on the extracted rows of the present circuit, calibration at 1.62 V and at 1.98 V ends on the same code, 7, and the margin after a rise is 259 ps against 262 ps for the code calibrated at 1.98 V (lookup bench at ff). A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
+No search gave a wrong flag. The stage current of the delay line follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings` on the mirrored bias that the line had before the energy cuts, not rerun since). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff on the extracted rows of the present circuit, calibration at 1.62 V and at 1.98 V ends on the same code, 7, and the margin after a rise is 260 ps against 261 ps for the code calibrated at 1.98 V (lookup bench at ff). A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
 
 Temperature drift is run by `make drift-temperature`, outside CI. The bench calibrates at one end of the temperature range, and a second run searches at the other end with that code forced (schematic before the rows were drawn, at the corner's supply, not rerun since):
 
@@ -218,7 +235,7 @@ The transistor core (`cam_core`) has one supply pin a block group, all at the sa
 
 ## Building and testing
 
-The project needs these tools, all present on the `chip` machine image: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim code model and the `ivlng` library, Icarus Verilog, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), KLayout, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and the `klayout` module (`$PYTHON_EXE`, or `python3` where it has the module). `pytest` is installed from `requirements.txt` by `make test`.
+The project needs these tools, all present on the `chip` machine image: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim code model and the `ivlng` library, Icarus Verilog, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), KLayout, OpenROAD and Yosys with the stock OpenROAD flow (ORFS) under `/opt/orfs/flow`, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and the `klayout` module (`$PYTHON_EXE`, or `python3` where it has the module). `pytest` and matplotlib are installed from `requirements.txt` by `make test`.
 
 ```
 make lookup     # builds the logic and runs the lookup bench at tt (the main job)
@@ -229,7 +246,7 @@ make test       # installs the Python packages, runs the pytest tests and signof
 
 The bench decks select the KLU solver, which ran the first 60 ns of the lookup bench in about half the CPU time of the default solver in the stock ngspice build, and the configuration sets `patience = 4` on the bench time-outs.
 
-`make array`, `make standby` and `make mismatch` run the other benches at tt, and `make blocks` runs the delay-line block bench (all codes, with the bias and strobe driver). `make drift` runs the two supply-drift decks, `make drift-temperature TEMPERATURE_CORNER=ss` the temperature drift (four runs, about 20 minutes, summary in `build/drift_temperature/summary.log`), and `make crossings` the benches at the crossings of the ranges (results in `doc/crossings.md`). These last two run outside CI. The stimulus files `benches/*_stimulus.sp` are generated by `benches/program.py` (`make stimulus`) and committed.
+`make array`, `make standby`, `make mismatch` and `make model` run the other benches at tt, `make logic-bench` runs the logic bench and the reset test, `make flow` runs the stock flow on `cam_ctrl`, and `make blocks` runs the delay-line block bench (all codes, with the bias and strobe driver). `make plots` draws the datasheet's curves into `doc/` from the run folder of the last `signoff run` of `signoff/towline_cam.toml`, with matplotlib. `make drift` runs the two supply-drift decks, `make drift-temperature TEMPERATURE_CORNER=ss` the temperature drift (four runs, about 20 minutes, summary in `build/drift_temperature/summary.log`), and `make crossings` the benches at the crossings of the ranges (results in `doc/crossings.md`). These last two run outside CI. The stimulus files `benches/*_stimulus.sp` are generated by `benches/program.py` (`make stimulus`) and committed.
 
 `make gds` draws the word row, the replica row and their three cells into `build/gds/` (also part of `make all`), and `make picture` renders `doc/word_row.png` from the drawn row with `layout/render.py`. `make loads` extracts `array_top` (`signoff extract signoff/word_row.toml array_top`) and writes `build/array_loads.sp` from it with `benches/loads.py`, and the committed `benches/array_loads.sp` is a copy of that file, which the `rebuilt` check of `signoff/word_row.toml` compares with the fresh one. `make test` runs `signoff run` on `signoff/towline_cam.toml` and `signoff/word_row.toml` side by side.
 
@@ -242,7 +259,9 @@ The bench decks select the KLU solver, which ran the first 60 ns of the lookup b
 | cells | one SPICE subcircuit a block |
 | layout | the drawing script of the word row and replica row, and the script that renders its picture |
 | rtl | `cam_ctrl` and its d_cosim wrapper |
+| model | the real-number model of `cam_core` and its Icarus testbench |
+| flow | the stock OpenROAD flow's configuration, constraints, hook and script for `cam_ctrl` |
 | benches | ngspice decks, the programs of the benches and the post scripts that measure the waveforms |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | design review, design notes, the crossings of the ranges and the picture of the drawn row |
-| tests | pytest tests of the measurement code, and the patches of the planted faults (`tests/faults`) |
+| doc | the datasheet and its curves (`doc/plots.py`), design review, design notes, the crossings of the ranges and the picture of the drawn row |
+| tests | pytest tests of the measurement code, the project's own test inputs (`tests/cases`), and the patches of the planted faults (`tests/faults`) |
