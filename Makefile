@@ -114,6 +114,8 @@ deps:
 
 # the configurations run side by side; the drawn row's needs two cores and a few minutes
 ROW_JOBS ?= 2
+# towline_cam's two planted faults share its jobs, and the model fault reruns five corners
+MODEL_JOBS ?= $(shell echo $$(( $(SIGNOFF_JOBS) + 2 )))
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -121,7 +123,7 @@ test: deps all
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=$(SIGNOFF_JOBS); test $$name = word_row && jobs=$(ROW_JOBS); \
+	  jobs=$(MODEL_JOBS); test $$name = word_row && jobs=$(ROW_JOBS); \
 	  $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -21,13 +21,13 @@ The match lines use selective match-line energizers. The first three bits of eac
                          cam_ctrl (SystemVerilog): calibration, request timing
 ```
 
-Word 0 sits next to the column drivers and word 15 is the far word, with the replica row above it. `cam_core` contains the sixteen word rows, the replica row and `cam_periphery` (control, delay line, drivers and flag latches).
+Word 0 sits next to the column drivers and word 15 is the far word, with the replica row above it. `cam_core` contains the sixteen word rows, the replica row and `cam_periphery` (control, delay line, drivers and flag latches). The macro's pins, timing, figures and curves are collected in the datasheet, `doc/datasheet.md`.
 
 ## Operation
 
 Every phase of a search is timed from the rising edge of `req` by `ctrl`. A discharge pulse `dis` resets the flag latches while the energizer search lines settle to the new key, and the clamp of each row holds its match line at ground until `en` says that the row's energizer bits match. A five-stage timer then holds `pre_b` low, so that each row whose energizer bits match charges its match line through `en`. When `pre_b` rises, `nsl_en` drives one line of each NOR search-line pair high, and a missing bit discharges its match line. The strobe `stb` sets each flag latch whose match line is still high.
 
-The delay line starts two stages before the end of the precharge timer (`delay_start`), so that code 0 strobes several steps before the replica crosses half supply, and the code that calibration finds lies inside the line. Each stage of the line is starved by a long nmos whose gate the bias drives to vdd from the start of the precharge window to `done`, and a stage beyond the code never fires, so the wave stops at the selected tap. A latch `armed`, set by the discharge pulse and cleared by `done` or `rst`, gates the start and the bias, and drives `active`. Between searches `active` is low, and the clamp of every row holds its match line at ground.
+The delay line starts two stages before the end of the precharge timer (`delay_start`), so that code 0 strobes several steps before the replica crosses half supply, and the code that calibration finds lies inside the line. Each stage of the line is starved by a long nmos whose gate the bias drives to vdd from the start of the precharge window to `done`, and a stage beyond the code never fires, so the wave stops at the selected tap. The stages share one footer, which `start` turns on, and a small clamp holds the footer's node at vss while the bias is off, so a long search no longer delays the first stage of the next one. A latch `armed`, set by the discharge pulse and cleared by `done` or `rst`, gates the start and the bias, and drives `active`. Between searches `active` is low, and the clamp of every row holds its match line at ground.
 
 The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, while the data devices of the real NOR cells are 0.64 um wide, so it crosses half supply 100 to 292 ps after the slowest real single miss at the five corners (lookup bench, extracted rows). Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
 
