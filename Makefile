@@ -113,9 +113,9 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # the configurations run side by side; the drawn row's needs two cores and a few minutes
+# Two jobs more than cores for towline_cam ran twelve simulations at once, and the kernel killed
+# the array bench for memory, so each configuration keeps to the cores.
 ROW_JOBS ?= 2
-# towline_cam's two planted faults share its jobs, and the model fault reruns five corners
-MODEL_JOBS ?= $(shell echo $$(( $(SIGNOFF_JOBS) + 2 )))
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -123,7 +123,7 @@ test: deps all
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=$(MODEL_JOBS); test $$name = word_row && jobs=$(ROW_JOBS); \
+	  jobs=$(SIGNOFF_JOBS); test $$name = word_row && jobs=$(ROW_JOBS); \
 	  $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
