@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch model blocks drift drift-temperature crossings flow plots deps test clean
+.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch mismatch-long model blocks drift drift-temperature crossings flow plots deps test clean
 
 all: logic stimulus gds loads
 
@@ -49,8 +49,32 @@ crossings: all
 	cat $(CROSSINGS)/*.log; \
 	exit $$status
 
+# both supply-drift decks at every corner, outside CI (CI runs them at ff); results in the README
+DRIFT_RUNS := build/drift
+
 drift: all
-	$(SIGNOFF) sim -j 2 $(CONFIG) drift_down drift_up
+	status=0; \
+	$(SIGNOFF) sim -j $(SIGNOFF_JOBS) --out $(DRIFT_RUNS) $(CONFIG) drift_down drift_up --corner tt,ss,ff,sf,fs \
+	  > $(DRIFT_RUNS).log 2>&1 || status=1; \
+	cat $(DRIFT_RUNS).log; \
+	for log in $(DRIFT_RUNS)/spec/drift_*/*/post.log; do \
+	  echo "$$log:" $$(grep -o 'wrong_flags = [0-9]*\|code = [0-9]*\|margin_ps = [-0-9.]*' $$log); \
+	done; \
+	exit $$status
+
+# 40 mismatch samples at ss, 1.62 V and 85 C, drawn with a seed that CI does not use; about 240 CPU-minutes
+MISMATCH_LONG := build/mismatch_long
+MISMATCH_LONG_SAMPLES := 40
+MISMATCH_LONG_SEED := 20261223
+
+mismatch-long: all
+	status=0; \
+	$(SIGNOFF) sim -j $(SIGNOFF_JOBS) --out $(MISMATCH_LONG) $(CONFIG) mismatch --corner ss --at temp=85 \
+	  --samples $(MISMATCH_LONG_SAMPLES) --seed $(MISMATCH_LONG_SEED) > $(MISMATCH_LONG).log 2>&1 || status=1; \
+	cat $(MISMATCH_LONG).log; \
+	$(PYTHON) benches/mismatch_stats.py $(MISMATCH_LONG) $(MISMATCH_LONG_SAMPLES) > $(MISMATCH_LONG).summary || status=1; \
+	cat $(MISMATCH_LONG).summary; \
+	exit $$status
 
 # Calibrate at one end of the temperature range, then search at the other with that code, both ways.
 # The wrapper passes the logic through with CODE=-1 and replaces the calibrated code otherwise.
