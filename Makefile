@@ -11,11 +11,16 @@ TEMPERATURE_CORNER ?= ss
 
 all: logic stimulus gds loads
 
-logic: build/cam_ctrl.vvp
+logic: build/cam_ctrl.vvp build/cam_ctrl_boundary.vvp
 
 build/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+
+# the lookup and mismatch benches run the logic in a wrapper that can set the code to R + 1
+build/cam_ctrl_boundary.vvp: benches/cam_ctrl_boundary.sv rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -s cam_ctrl_boundary_cosim -o $@ benches/cam_ctrl_boundary.sv rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 
 # the logic bench as signoff runs it, in build/logic
 logic-bench:

@@ -53,8 +53,10 @@ def measure(waves, placed, final, forced_code=False):
     # lookup measures at the search supply
     scaled = per_unit(waves)
     found, notes = lookup_post.measure(scaled, 1.0, placed, final, column=False, forced_code=forced_code)
-    # the calibration probes ran at the other supply, so their margin and replica figures say nothing here
-    for name in ("margin_mid_ps", "replica_crossing_ps", "replica_lag_ps"):
+    # the calibration probes ran at the other supply, so their margin and replica figures say nothing here,
+    # and the levels are fractions of the supply, not millivolts
+    for name in ("margin_mid_ps", "replica_crossing_ps", "replica_lag_ps", "replica_lag_trip_ps",
+                 "rml_at_precharge_end_mv", "ml_at_precharge_end_mv"):
         found.pop(name, None)
     figures.update(found)
     return figures, notes

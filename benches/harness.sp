@@ -1,11 +1,9 @@
-* calibration and request logic
-.model cam_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cam_ctrl.vvp"] delay=1e-12
+* bridges of the calibration and request logic, whose d_cosim instance alogic each deck places
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 .model to_digital_window adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 aclock [clk rst_n search write] [d_clk d_rst_n d_search d_write] to_digital
 aflag [rflag] [d_rflag] to_digital_window
-alogic [d_rflag d_write d_search d_rst_n d_clk] [d_cal_fail d_ready d_code3 d_code2 d_code1 d_code0 d_we d_req d_rst] cam_logic
 alevels [d_rst d_req d_we d_code0 d_code1 d_code2 d_code3 d_ready d_cal_fail] [logic_rst logic_req logic_we logic_code0 logic_code1 logic_code2 logic_code3 ready cal_fail] to_analog
 
 * each logic output reaches the core through a kit buffer

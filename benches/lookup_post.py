@@ -11,6 +11,8 @@ from waveform import MeasureError, crossing, logic_level, peak, run_post, signal
 STAGES = 15
 SETTLE = 50e-12
 CODE_SETTLE = 1e-9
+# the flag latch decides near this fraction of the supply
+TRIP = 0.8
 
 
 def request_edges(waves, vdd, before=None):
@@ -46,7 +48,7 @@ def ready_faults(waves, vdd, placed):
     time, ready = waves["time"], signal(waves, "ready")
     faults = []
     for item in placed:
-        if item["kind"] == "stop":
+        if item["kind"] in ("stop", "boundary"):
             continue
         present = program.edge_time(item["cycle"] - 1) + program.PRESENT_DELAY
         if logic_level(value_at(time, ready, present), vdd) != 1:
@@ -64,6 +66,14 @@ def strobe_margin(time, match_line, strobe, vdd, request, end, evaluate=None):
     if fall is None or rise is None:
         return None
     return fall - request, rise - fall
+
+
+def request_at(waves, vdd, item):
+    start = program.edge_time(item["cycle"])
+    request = crossing(waves["time"], signal(waves, "req"), vdd / 2, "rise", after=start - 0.2e-9, before=start + 2e-9)
+    if request is None:
+        raise MeasureError(f"no request for {item['label']}")
+    return request
 
 
 def strobe_after(waves, vdd, start):
@@ -102,6 +112,100 @@ def replica_lag(replica_crossings, crossings):
     return worst(replica_crossings, "min") - worst(crossings, "max")
 
 
+def precharge_end(waves, vdd, request, end):
+    crossed = crossing(waves["time"], signal(waves, "xcore.pre_b"), vdd / 2, "rise", after=request, before=end)
+    if crossed is None:
+        raise MeasureError(f"no end of precharge after the request at {request * 1e9:.2f} ns")
+    return crossed
+
+
+def line_fall(waves, vdd, line, level, request, end):
+    """Fall of a match line through `level` after the end of precharge, from the request, or None."""
+    evaluate = precharge_end(waves, vdd, request, end)
+    fall = crossing(waves["time"], signal(waves, line), level, "fall", after=evaluate, before=end)
+    return None if fall is None else fall - request
+
+
+def trip_lag(waves, vdd, calibration, misses):
+    """replica_lag at the latch's trip level, from the (request, end) windows of the calibration searches
+    and of the bit-15 single misses, or None where a line has no such crossing."""
+    replica = [line_fall(waves, vdd, "xcore.rml", TRIP * vdd, *window) for window in calibration]
+    crossings = [line_fall(waves, vdd, "xcore.ml15", TRIP * vdd, *window) for window in misses]
+    if not replica or not crossings:
+        raise MeasureError("no search to take the lag at the trip level from")
+    if None in replica or None in crossings:
+        return None
+    return replica_lag(replica, crossings)
+
+
+def boundary_wrong_flags(waves, vdd, searches, replica, notes, word=15):
+    """Flags of the searches at code R + 1 that read a match on a miss, and hits of `word` that read a miss.
+
+    Every flag is sampled where the other searches sample theirs. A code other than R + 1 during a
+    search, or a search without its request, raises MeasureError."""
+    time = waves["time"]
+    expected = min(replica + 1, 15)
+    wrong = 0
+    for item in searches:
+        request = request_at(waves, vdd, item)
+        sample = program.edge_time(item["cycle"]) + program.PERIOD - SETTLE
+        for at in (request, sample):
+            code = code_at(waves, vdd, at)
+            if code != expected:
+                raise MeasureError(f"{item['label']}: code {code} at {at * 1e9:.2f} ns, expected R + 1 = {expected}")
+        flags = [(f"match{line}", item["expect"][line]) for line in range(program.WORDS)] + [("rflag", 0)]
+        for name, expect in flags:
+            flag = logic_level(value_at(time, signal(waves, name), sample), vdd)
+            if expect == 0 and flag != 0 or name == f"match{word}" and expect == 1 and flag != 1:
+                wrong += 1
+                notes.append(f"{item['label']}: {name} reads {flag}, expected {expect}")
+    return wrong
+
+
+def precharge_figures(replica_crossings, replica_levels, miss_levels):
+    """Levels at the end of precharge, in mV: the replica's in the calibration search with the earliest
+    replica crossing, which sets replica_lag_ps, and the lowest word-15 line of the bit-15 misses, the
+    nearest to the trip level when the discharge begins."""
+    if not replica_crossings or len(replica_crossings) != len(replica_levels) or not miss_levels:
+        raise MeasureError("no levels at the end of precharge")
+    earliest = replica_crossings.index(min(replica_crossings))
+    return {"rml_at_precharge_end_mv": replica_levels[earliest] * 1e3,
+            "ml_at_precharge_end_mv": min(miss_levels) * 1e3}
+
+
+def boundary_levels(waves, vdd, misses, word=15):
+    """Strobe lead over the half-supply fall of `word`'s line and both lines' levels at the strobe, in each
+    (request, end) window of a boundary miss, with None in place of a lead where the line did not fall."""
+    time = waves["time"]
+    measured = []
+    for request, end in misses:
+        evaluate = precharge_end(waves, vdd, request, end)
+        strobe = strobe_after(waves, vdd, request)
+        if strobe is None:
+            raise MeasureError(f"no strobe after the request at {request * 1e9:.2f} ns")
+        fall = crossing(time, signal(waves, f"xcore.ml{word}"), vdd / 2, "fall", after=evaluate, before=end)
+        measured.append({
+            "margin": None if fall is None else strobe - fall,
+            "ml": value_at(time, signal(waves, f"xcore.ml{word}"), strobe),
+            "rml": value_at(time, signal(waves, "xcore.rml"), strobe),
+        })
+    return measured
+
+
+def boundary_figures(measured, notes):
+    """The smallest lead, and the highest level of each line at the strobe, the nearest to reading a match."""
+    if not measured:
+        raise MeasureError("no boundary search misses")
+    figures = {"ml_at_boundary_strobe_mv": max(level["ml"] for level in measured) * 1e3,
+               "rml_at_boundary_strobe_mv": max(level["rml"] for level in measured) * 1e3}
+    margins = [level["margin"] for level in measured]
+    if None in margins:
+        notes.append("a boundary miss did not fall through half supply, so boundary_margin_ps is not measured")
+    else:
+        figures["boundary_margin_ps"] = min(margins) * 1e12
+    return figures
+
+
 def code_at(waves, vdd, at):
     time = waves["time"]
     code = 0
@@ -125,7 +229,7 @@ def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
     figures["cal_searches"] = len(calibration)
     if len(calibration) < 8:
         raise MeasureError(f"only {len(calibration)} calibration searches")
-    probes, replica_crossings = [], []
+    probes, replica_crossings, calibration_windows, replica_precharged = [], [], [], []
     for edge in calibration:
         sample = program.FIRST_EDGE + program.PERIOD * round((edge - program.FIRST_EDGE) / program.PERIOD + 1)
         reading = logic_level(value_at(time, signal(waves, "rflag"), sample - SETTLE), vdd)
@@ -139,12 +243,16 @@ def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
         if replica is None:
             raise MeasureError(f"no replica crossing in the calibration search at {edge * 1e9:.1f} ns")
         replica_crossings.append(replica - edge)
+        calibration_windows.append((edge, sample))
+        replica_precharged.append(value_at(time, signal(waves, "xcore.rml"), evaluate))
     ready = logic_level(value_at(time, signal(waves, "ready"), program_start), vdd)
     failed = logic_level(value_at(time, signal(waves, "cal_fail"), program_start), vdd)
     if ready != 1 or failed != 0:
         wrong += 1
         notes.append("calibration not ready, or failed, when the program starts")
-    code = code_at(waves, vdd, time[-1])
+    # the calibrated code, read before the boundary searches replace it
+    switches = [item for item in placed if item["kind"] == "boundary"]
+    code = code_at(waves, vdd, program.edge_time(switches[0]["cycle"]) - SETTLE if switches else time[-1])
     figures["code"] = code
     figures["replica_code"], calibrated = replica_code(probes)
     if forced_code:
@@ -156,14 +264,15 @@ def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
     # program searches
     edges = list(calibration)
     latencies, margins, crossings, strobes = [], [], [], {}
+    misses, miss_precharged = [], []
     for item in placed:
         if item["kind"] != "search":
             continue
         start = program.edge_time(item["cycle"])
-        request = crossing(time, signal(waves, "req"), vdd / 2, "rise", after=start - 0.2e-9, before=start + 2e-9)
-        if request is None:
-            raise MeasureError(f"no request for {item['label']}")
+        request = request_at(waves, vdd, item)
         edges.append(request)
+        if item["boundary"]:
+            continue
         sample = start + program.PERIOD - SETTLE
         flag = logic_level(value_at(time, signal(waves, f"match{word}"), sample), vdd)
         if flag != item["expect"][word]:
@@ -195,6 +304,8 @@ def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
                                 before=start + program.PERIOD)
             if evaluate is None:
                 raise MeasureError(f"no end of precharge in {item['label']}")
+            misses.append((request, start + program.PERIOD))
+            miss_precharged.append(value_at(time, match_line, evaluate))
             measured = strobe_margin(time, match_line, signal(waves, "xcore.xperiphery.stb"), vdd, request,
                                      start + program.PERIOD, evaluate)
             if measured is None:
@@ -245,8 +356,23 @@ def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
         figures["replica_lag_ps"] = replica_lag(replica_crossings, crossings) * 1e12
     else:
         notes.append("a single miss gave no crossing or strobe, so the margin is not measured")
+    if misses:
+        lag = trip_lag(waves, vdd, calibration_windows, misses)
+        if lag is None:
+            notes.append(f"a line did not fall through {TRIP:g} vdd after precharge, so replica_lag_trip_ps is not measured")
+        else:
+            figures["replica_lag_trip_ps"] = lag * 1e12
+        figures.update(precharge_figures(replica_crossings, replica_precharged, miss_precharged))
     if "miss_bit15_after_stop" in strobes and "miss_bit15_other_after_hit" in strobes:
         figures["stop_delta_ps"] = (strobes["miss_bit15_after_stop"] - strobes["miss_bit15_other_after_hit"]) * 1e12
+
+    # both bit-15 misses after a hit at code R + 1
+    boundary = [item for item in placed if item["kind"] == "search" and item["boundary"]]
+    if boundary:
+        figures["boundary_wrong_flags"] = boundary_wrong_flags(waves, vdd, boundary, figures["replica_code"], notes, word)
+        boundary_windows = [(request_at(waves, vdd, item), program.edge_time(item["cycle"]) + program.PERIOD)
+                            for item in boundary if item["expect"][word] == 0]
+        figures.update(boundary_figures(boundary_levels(waves, vdd, boundary_windows, word), notes))
     return figures, notes
 
 

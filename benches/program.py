@@ -2,7 +2,9 @@
 
 Cycle k starts at the rising clock edge t(k) = FIRST_EDGE + k * PERIOD. The user side
 presents `search` or `write` during the cycle before the one that runs it, and moves
-`key` and `wsel` at the rising edge that starts it. A write runs for two cycles.
+`key` and `wsel` at the rising edge that starts it. A write runs for two cycles. A
+boundary operation moves the bench's `boundary` level at the edge that starts its own
+idle cycle, so the code settles a whole cycle before the next request.
 Running `python3 benches/program.py` rewrites the generated stimulus files.
 """
 
@@ -31,10 +33,16 @@ def expand(operations, start=PROGRAM_START):
     """Place each operation in the cycle that runs it."""
     placed = []
     cycle = start
+    boundary = 0
     for operation in operations:
         kind = operation[0]
         if kind == "search":
-            placed.append({"kind": "search", "cycle": cycle, "key": operation[1], "label": operation[2]})
+            placed.append({"kind": "search", "cycle": cycle, "key": operation[1], "label": operation[2],
+                           "boundary": boundary})
+            cycle += 1
+        elif kind == "boundary":
+            boundary = operation[1]
+            placed.append({"kind": "boundary", "cycle": cycle, "level": boundary})
             cycle += 1
         elif kind == "write":
             placed.append({"kind": "write", "cycle": cycle, "word": operation[1], "data": operation[2]})
@@ -104,7 +112,7 @@ def pwl_source(name, node, points):
 
 
 def stimulus(placed, end_cycle, ramp=None):
-    """User-side sources: clock, reset, search, write, key and wsel."""
+    """User-side sources: clock, reset, search, write, key and wsel, and the boundary level where the program moves it."""
     stopped = stopped_cycles(placed)
     clock = [(0.0, 0)]
     for cycle in range(end_cycle + 1):
@@ -114,8 +122,11 @@ def stimulus(placed, end_cycle, ramp=None):
         clock.append((edge_time(cycle) + PERIOD / 2, 0))
     search, write, wsel = [], [], {word: [] for word in range(WORDS)}
     key = {bit: [] for bit in range(BITS)}
+    boundary = []
     for item in placed:
-        if item["kind"] == "stop":
+        if item["kind"] == "boundary":
+            boundary.append((edge_time(item["cycle"]), item["level"]))
+        if item["kind"] in ("stop", "boundary"):
             continue
         start = edge_time(item["cycle"])
         present = edge_time(item["cycle"] - 1) + PRESENT_DELAY
@@ -136,7 +147,24 @@ def stimulus(placed, end_cycle, ramp=None):
         lines.append(pwl_source(f"key{bit}", f"key_in{bit}", levels(key[bit], 0, ramp=ramp)))
     for word in range(WORDS):
         lines.append(pwl_source(f"wsel{word}", f"wsel_in{word}", levels(wsel[word], 0, ramp=ramp)))
+    if boundary:
+        lines.append(pwl_source("boundary", "boundary", levels(boundary, 0, ramp=ramp)))
     return "\n".join(lines) + "\n"
+
+
+# boundary: both bit-15 misses after a hit at code R + 1, after every other search of a program
+
+def boundary_operations(stored):
+    """Word 15 holds `stored`, and the write between the two pairs flips its bit 15."""
+    flipped = stored ^ 0x8000
+    return [
+        ("boundary", 1),
+        ("search", stored, "boundary_hit"),
+        ("search", stored ^ 0x8000, "boundary_miss_after_hit"),
+        ("write", 15, flipped),
+        ("search", flipped, "boundary_hit_flipped"),
+        ("search", flipped ^ 0x8000, "boundary_miss_other_after_hit"),
+    ]
 
 
 # lookup: word 15 and the bit-15 column
@@ -166,7 +194,7 @@ def lookup_operations():
         ("search", flipped ^ 0x8000, "miss_bit15_after_stop"),
         ("search", flipped, "hit_second"),
     ]
-    return operations
+    return operations + boundary_operations(flipped)
 
 
 def lookup_program():
@@ -187,7 +215,7 @@ def mismatch_operations():
         ("search", word ^ 0x0004, "miss_bit2"),
         ("search", word, "hit_again"),
         ("search", word ^ 0x8000, "miss_bit15_again"),
-    ]
+    ] + boundary_operations(word)
 
 
 def mismatch_program():

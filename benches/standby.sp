@@ -4,6 +4,9 @@ towline-cam standby bench: full array, data held, clock stopped after a few sear
 .include $ROOT/cells/cam_periphery.sp
 .include $ROOT/cells/cam_core.sp
 
+* calibration and request logic
+.model cam_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cam_ctrl.vvp"] delay=1e-12
+alogic [d_rflag d_write d_search d_rst_n d_clk] [d_cal_fail d_ready d_code3 d_code2 d_code1 d_code0 d_we d_req d_rst] cam_logic
 .include $ROOT/benches/harness.sp
 
 * supplies, the kit buffers apart and one for each block group of the core
