@@ -20,9 +20,10 @@ Y_PTAP, Y_NTAP = 0.24, 4.87       # tap strips under the rails, the tile's edges
 PITCH = Y_NTAP - Y_PTAP
 Y_SL = 0.78                       # sl/slb gate contacts, energizer inputs
 Y_B = 1.27                        # search chain and ml track
-Y_WL = 1.96                       # wl track (pre in the replica)
+Y_WL = 1.96                       # wl track (vss in the replica)
 Y_A = 2.45                        # storage nmos and access devices
 Y_D, Y_DB = 2.95, 3.37            # cross-coupling gate contacts of d and db
+Y_PRE = 2.95                      # replica: pre track, above its chargers and clear of the match line
 Y_SLB_LOW = 3.42                  # xor: sl jumper under its pmos
 Y_P = 3.91                        # storage pmos
 Y_SLB_HIGH = 4.32                 # xor: slb jumper over its pmos
@@ -42,7 +43,7 @@ XR = (3.66, 4.01, 4.36, 4.71, 5.06)  # xor pass section: c5 g5 c6 g6 c7
 W_BIT, W_XOR, W_ENERGIZER, W_HEAD = 3.4, 5.4, 3.0, 7.3
 DX = 0.05                         # energizer and head: their pmos 0.18 in from the nwell's edge
 X_SPINE = {"active": 1.35, "vdd": 2.0, "pre_b": 3.0, "vss": 4.0}  # head's met2 spines, before DX
-X_PRE = (0.5, 0.85, 1.2)          # replica's pre inverter in its first energizer bit: vss/vdd, gate, pre
+X_PRE = (0.5, 0.85, 1.2, 1.6)     # replica's pre inverter in its first energizer bit: vss/vdd, gate, pre, its mcon
 X_SL, X_SLB = 1.2, 2.2            # nor cell's sl and slb lines
 W_DATA = 0.64                     # nor cell's data devices, wider than its search devices
 
@@ -412,9 +413,19 @@ def row_head(layout):
     return cell
 
 
+def bit_line_stubs(cell):
+    """Bit-line columns on vss, which the match line crosses as a word's crosses its idle bit lines.
+
+    They stop 0.2 short of the tile's edges, so that word 15's bit lines end below them.
+    """
+    for x in (C[0], C[4]):
+        cell.box("met2", x - 0.13, Y_PTAP + 0.2, x + 0.13, Y_NTAP - 0.2)
+        cell.via(x, Y_WL)
+
+
 @once
 def rep_xor(layout, with_pre=False):
-    """An energizer bit of the replica: its four pass devices, off, on sl and slb.
+    """An energizer bit of the replica: its four pass devices, off, on sl and slb, and vss on the wl track.
 
     The first one also holds the replica's pre = not pre_b (pmos w=0.84, nmos w=0.42) where a
     word's bit has its storage.
@@ -431,27 +442,36 @@ def rep_xor(layout, with_pre=False):
         cell.gate(xg, 0.15, Y_WL, Y_A + 0.34)  # nmos gates to vss
         cell.poly_contact(xg, Y_WL)
     cell.li(g5, Y_WL, g6, Y_WL)
+    cell.track(Y_WL, 0, W_XOR, 0.145)
+    cell.mcon(c6, Y_WL)
+    bit_line_stubs(cell)
     if not with_pre:
         return cell
-    supply, gate, out = X_PRE
+    supply, gate, out, tap = X_PRE
     y_pmos, y_gate = Y_P, 3.0
     cell.diffusion(supply, out, Y_A, 0.42)
     cell.diffusion(supply, out, y_pmos, 0.84)
     cell.contact(supply, Y_A, li_down=Y_PTAP)
     cell.contact(supply, y_pmos, 0.84, li_up=Y_NTAP)
-    cell.contact(out, Y_A, li_down=Y_WL)
+    cell.contact(out, Y_A)
     cell.contact(out, y_pmos, 0.84, li_down=Y_A)
     cell.gate(gate, 0.15, Y_A - 0.34, y_pmos + 0.55)
     cell.poly_contact(gate, y_gate)
     cell.mcon(gate, y_gate)
     cell.met1(gate, y_gate, gate, Y_PB)  # pre_b arrives on met1 over the head and energizer
-    cell.mcon(out, Y_WL)
+    # pre leaves on li to an mcon clear of the pre_b riser
+    cell.li(out, Y_PRE, tap, Y_PRE)
+    cell.box("li", tap - 0.085, Y_PRE - 0.165, tap + 0.085, Y_PRE + 0.165)
+    cell.mcon(tap, Y_PRE)
     return cell
 
 
 @once
 def rep_nor(layout, last=False):
-    """A match-line bit of the replica: search devices, data devices off, and chargers for bits 3-14."""
+    """A match-line bit of the replica: search devices, data devices off, chargers for bits 3-14.
+
+    Its wl track carries vss, so that the match line has a static neighbour as in a word.
+    """
     cell = Drawing(layout, "rep_bit15" if last else "rep_nor")
     cell.rails(W_BIT)
     cell.diffusion(C[0], C[4], Y_B, 0.42)
@@ -461,18 +481,22 @@ def rep_nor(layout, last=False):
     cell.contact(C[2], Y_B, li_down=Y_PTAP)
     cell.track(Y_B, 0, W_BIT)
     search_gates(cell)
+    bit_line_stubs(cell)
     if last:  # data devices l=0.48 with their gates on vdd
         for xg in (1.28, 2.12):
             cell.gate(xg, 0.48, Y_B - 0.34, Y_WL + 0.135)
             cell.square("licon", xg, Y_WL, 0.085)
             cell.square("npc", xg, Y_WL, 0.185)
         cell.box("li", 1.28 - 0.085, Y_WL - 0.165, 2.12 + 0.085, Y_WL + 0.165)
-        cell.track(Y_WL, 0, W_BIT, 0.145)  # pre passes, so that ml has the word row's neighbours
+        cell.track(Y_WL, 0, W_BIT, 0.145)  # vss from bit 14, over the vdd li of the gates
         cell.box("li", C[2] - 0.085, Y_WL, C[2] + 0.085, Y_NTAP + 0.085)
         cell.mcon(C[2], Y_NTAP)
         return cell
     cell.contact(C[1], Y_B, li_up=Y_A)
     cell.contact(C[3], Y_B, li_up=Y_A)
+    cell.box("li", C[2] - 0.085, Y_B, C[2] + 0.085, Y_WL + 0.085)  # vss up to the wl track
+    cell.mcon(C[2], Y_WL)
+    cell.track(Y_WL, 0, W_BIT, 0.145)
     for x in (G[1], G[2]):  # data gates to vss
         cell.gate(x, 0.15, Y_SL, Y_B + 0.34)
         cell.poly_contact(x, Y_SL)
@@ -484,10 +508,10 @@ def rep_nor(layout, last=False):
     cell.contact(C[2], Y_A, li_up=Y_NTAP)
     cell.mcon(C[2], Y_NTAP)
     for x in (G[1], G[2]):
-        cell.gate(x, 0.15, Y_WL, Y_A + 0.34)
-        cell.poly_contact(x, Y_WL)
-        cell.mcon(x, Y_WL)
-    cell.track(Y_WL, 0, W_BIT, 0.145)
+        cell.gate(x, 0.15, Y_A - 0.34, Y_PRE)
+        cell.poly_contact(x, Y_PRE)
+        cell.mcon(x, Y_PRE)
+    cell.track(Y_PRE, 0, W_BIT)
     return cell
 
 
@@ -538,10 +562,12 @@ def replica_row(layout):
     first, last = energizer_gate(0), energizer_gate(2)
     cell.met1(first, Y_SL, last, Y_SL)
     cell.box("met1", first + 0.22, Y_PTAP, first + 0.48, Y_SL)
-    # pre_b from the precharge gates to the pre inverter, pre along the wl track
+    # pre_b from the precharge gates to the pre inverter, pre over the energizer bits to the chargers
+    # The wl track beside the match line carries vss, because pre swings at both ends of the
+    # precharge window and would couple into the match line that times the strobe.
     cell.met1(DX + 3.35, Y_PB, xor_x(0) + X_PRE[1], Y_PB)
-    cell.track(Y_WL, xor_x(0) + X_PRE[2], nor_x(3), 0.145)
-    cell.text("met1", "pre", xor_x(1), Y_WL)
+    cell.track(Y_PRE, xor_x(0) + X_PRE[3], nor_x(3))
+    cell.text("met1", "pre", xor_x(1), Y_PRE)
     cell.track(Y_B, W_HEAD, xor_x(3))  # ml over the energizer and the energizer bits
     labels(cell, False)
     return cell
