@@ -88,7 +88,7 @@ The flag latch reads a falling match line as a miss while the line is still well
 
 `layout/word_row.py` draws the XOR cell, the NOR cell and the energizer as cells of their own and builds the word row and the replica row from them, with plain rectangles in `klayout.db` under the kit's ordinary rules. Every cell has the same tracks: the vss rail at the bottom, the sl and slb gate contacts, the match line, the word line, the storage nmos, the storage pmos and the vdd rail on top, and every cell ties its own wells. Bit lines, search lines and the spines that reach every row (`dis`, `pre_b`, `active`, `stb`) run vertically on met2 over the whole pitch, so rows stacked at the pitch join them. From left to right the row holds the precharge pmos with the keeper and clamp (7.3 um), the energizer (3.0 um), the three XOR cells (5.4 um each) and the thirteen NOR cells (3.4 um each), so bit 15 is farthest from the flag latch. The three miss wires from the XOR cells to the energizer run on met3 over the XOR cells. Every port is labelled on metal in the top cell, and every storage node as `xbitN_d` and `xbitN_db`.
 
-The row is a tile of the array. A tile spans 4.63 um from the middle of its vss rail to the middle of its vdd rail, and alternate rows are mirrored so that neighbours share a rail with its tap strip. The replica row is a tile with the same outline, with its ties and its `pre` inside it. `array_top` places words 13, 14 and 15 and the replica at the array's pitch and orientation, so that DRC and LVS see both rail junctions and the replica's.
+The row is a tile of the array. A tile spans 4.63 um from the middle of its vss rail to the middle of its vdd rail, and alternate rows are mirrored so that neighbours share a rail with its tap strip. The replica row is a tile with the same outline, with its ties and its `pre` inside it. Its wl track and its bit-line columns are tied to vss, so that its match line has the static neighbours of a word's, and its `pre` runs on met1 above the chargers of bits 3 to 14. `array_top` places words 13, 14 and 15 and the replica at the array's pitch and orientation, so that DRC and LVS see both rail junctions and the replica's.
 
 | Cell | Width | Height (outline) | Area (`signoff run signoff/word_row.toml`) |
 |---|---|---|---|

@@ -199,3 +199,18 @@ The first cut of the real-number model waited a fixed time from the request to t
 ## Footer of the delay stages left high after a long search
 
 The model bench's timing deck measured the longest delay step at ss as 232.9 ps (code 13 to 14) against the plan's 230 ps, while the other steps were 199 to 217 ps. Saving the taps showed that at codes 14 and 15 the whole wave started late, tap 1 by 15 and 24 ps, and only on the second search at such a code. The shared footer node `stage_sink` floats while `start` is low, and the resets at the end of a search at code 14 or 15 left it at 0.19 to 0.32 V at ss, against near 0 V after shorter codes, so the first stage of the next search waited for the footer to discharge it. A 0.42 um nmos driven by the inverted bias now holds `stage_sink` at vss between searches, when no starved device conducts. The longest step at ss is 223.8 ps and the shortest at ff 105.7 ps (`signoff sim signoff/towline_cam.toml model --corner ss,ff`, schematic timing blocks).
+
+## Replica match line beside its own pre
+
+The replica's `pre` first ran on met1 along the wl track, beside the replica's match line over the whole row, and coupled 4.0 fF into it. A word's wl is static during a search, but `pre` swings full rail at both ends of the precharge window. At the rise of `pre_b` through half supply in the calibration searches, `rml` therefore stood at 1.56 V against 1.43 V on `ml15` at ss (0.96 against 0.88 vdd) and at 1.77 V against 1.67 V at tt, and the replica lag that calibration saw was made of these offsets more than of the replica's bit-15 stacks.
+
+The replica's wl track now carries vss over the same length as a word's wl, tied to the rail in every bit, and `pre` runs on a met1 track at 2.95 um, over the energizer bits and the chargers, whose gates are contacted there. With the static line alone, `rml` carried 15.7 fF of wire against 16.6 fF on `ml15` and stood 34 to 36 mV (tt) and 40 to 44 mV (ss) above it at the rise of `pre_b`, because a word's match line also crosses its 32 bit lines (1.6 fF) and the miss wires. Each replica bit now also holds its two bit-line columns on met2, tied to vss and stopped 0.2 um short of the tile's edges so that word 15's bit lines end below them. `rml` then carries 17.0 fF of wire, 0.013 fF of it to `pre` (`array_top` extracted), and stands within 4 mV of `ml15` at the rise of `pre_b` at both corners. The replica's 0.48 um data devices are unchanged, so the lag that remains is the replica's own, and it is larger than before.
+
+| Corner | Replica drawing | R | Code | Strobe margin (ps) | Replica lag (ps) | Latency (ns) | Wrong flags | `rml` and `ml15` at `pre_b` rise (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | `pre` on the wl track | 4 | 7 | 358 | 131 | 2.60 | 0 | 1.773, 1.672 |
+| tt | vss on the wl track, bit-line columns | 4 | 7 | 353 | 239 | 2.60 | 0 | 1.675, 1.671 |
+| ss | `pre` on the wl track | 3 | 6 | 290 | 185 | 3.70 | 0 | 1.562, 1.426 |
+| ss | vss on the wl track, bit-line columns | 4 | 7 | 507 | 299 | 3.92 | 0 | 1.426, 1.422 |
+
+The figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER` with the rows extracted, and the levels are the first of the nine calibration searches, which the others follow within 5 mV.
