@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch mismatch-long model blocks drift drift-temperature crossings flow plots deps test clean
+.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch mismatch-long model blocks drift drift-temperature crossings crossings-macro crossings-delay-line flow plots deps test clean
 
 all: logic stimulus gds loads
 
@@ -39,19 +39,28 @@ blocks: all
 	$(SIGNOFF) sim benches/blocks.toml delay_line --corner tt
 
 # the corners' crossings of the ranges, outside CI; results in doc/crossings.md
-# a delay-line run holds 4.4 GB, so those follow the others, two at a time, and any failed run fails the target
+# A delay-line run holds 4.4 GB, so those run two at a time. The delay line's runs do not
+# involve the rows, so the two halves can be run apart. Any failed run fails its target.
 CROSSINGS := build/crossings
 
-crossings: all
-	rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+crossings: crossings-macro crossings-delay-line
+
+crossings-macro: all
+	rm -rf $(CROSSINGS)/macro && mkdir -p $(CROSSINGS)/macro
 	status=0; \
-	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ss_85c $(CONFIG) lookup --corner ss --at temp=85 > $(CROSSINGS)/lookup_ss_85c.log 2>&1 & p1=$$!; \
-	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_1v62 $(CONFIG) lookup --corner ff --at vdd=1.62 > $(CROSSINGS)/lookup_ff_1v62.log 2>&1 & p2=$$!; \
-	$(SIGNOFF) sim --out $(CROSSINGS)/lookup_ff_0c $(CONFIG) lookup --corner ff --at temp=0 > $(CROSSINGS)/lookup_ff_0c.log 2>&1 & p3=$$!; \
-	$(SIGNOFF) sim --out $(CROSSINGS)/standby_ff_1v62 $(CONFIG) standby --corner ff --at vdd=1.62 > $(CROSSINGS)/standby_ff_1v62.log 2>&1 & p4=$$!; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/macro/lookup_ss_85c $(CONFIG) lookup --corner ss --at temp=85 > $(CROSSINGS)/macro/lookup_ss_85c.log 2>&1 & p1=$$!; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/macro/lookup_ff_1v62 $(CONFIG) lookup --corner ff --at vdd=1.62 > $(CROSSINGS)/macro/lookup_ff_1v62.log 2>&1 & p2=$$!; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/macro/lookup_ff_0c $(CONFIG) lookup --corner ff --at temp=0 > $(CROSSINGS)/macro/lookup_ff_0c.log 2>&1 & p3=$$!; \
+	$(SIGNOFF) sim --out $(CROSSINGS)/macro/standby_ff_1v62 $(CONFIG) standby --corner ff --at vdd=1.62 > $(CROSSINGS)/macro/standby_ff_1v62.log 2>&1 & p4=$$!; \
 	for pid in $$p1 $$p2 $$p3 $$p4; do wait $$pid || status=1; done; \
+	cat $(CROSSINGS)/macro/*.log; \
+	exit $$status
+
+crossings-delay-line: all
+	rm -rf $(CROSSINGS)/delay_line && mkdir -p $(CROSSINGS)
+	status=0; \
 	$(SIGNOFF) sim -j 2 --out $(CROSSINGS)/delay_line benches/blocks.toml delay_line --corner ss,ff --at temp=0,85 --at vdd=1.62,1.98 > $(CROSSINGS)/delay_line.log 2>&1 || status=1; \
-	cat $(CROSSINGS)/*.log; \
+	cat $(CROSSINGS)/delay_line.log; \
 	exit $$status
 
 # both supply-drift decks at every corner, outside CI (CI runs them at ff); results in the README
