@@ -139,7 +139,7 @@ def trip_lag(waves, vdd, calibration, misses):
 
 
 def boundary_wrong_flags(waves, vdd, searches, replica, notes, word=15):
-    """Flags of the searches at code R + 1 that read a match on a miss, and hits of `word` that read a miss.
+    """Word flags of the searches at code R + 1 that read a match on a miss, and hits of `word` that read a miss.
 
     Every flag is sampled where the other searches sample theirs. A code other than R + 1 during a
     search, or a search without its request, raises MeasureError."""
@@ -153,13 +153,28 @@ def boundary_wrong_flags(waves, vdd, searches, replica, notes, word=15):
             code = code_at(waves, vdd, at)
             if code != expected:
                 raise MeasureError(f"{item['label']}: code {code} at {at * 1e9:.2f} ns, expected R + 1 = {expected}")
-        flags = [(f"match{line}", item["expect"][line]) for line in range(program.WORDS)] + [("rflag", 0)]
+        flags = [(f"match{line}", item["expect"][line]) for line in range(program.WORDS)]
         for name, expect in flags:
             flag = logic_level(value_at(time, signal(waves, name), sample), vdd)
             if expect == 0 and flag != 0 or name == f"match{word}" and expect == 1 and flag != 1:
                 wrong += 1
                 notes.append(f"{item['label']}: {name} reads {flag}, expected {expect}")
     return wrong
+
+
+def boundary_replica_matches(waves, vdd, searches):
+    """Searches at code R + 1 in which rflag reads a match.
+
+    The replica discharges through its bit-15 path of the key's polarity, and calibration saw only
+    the one that the key held then, so a match here comes from the other path and is counted apart
+    from the words' flags."""
+    time = waves["time"]
+    reads = 0
+    for item in searches:
+        sample = program.edge_time(item["cycle"]) + program.PERIOD - SETTLE
+        if logic_level(value_at(time, signal(waves, "rflag"), sample), vdd) != 0:
+            reads += 1
+    return reads
 
 
 def precharge_figures(replica_crossings, replica_levels, miss_levels):
@@ -370,6 +385,7 @@ def measure(waves, vdd, placed, final, word=15, column=True, forced_code=False):
     boundary = [item for item in placed if item["kind"] == "search" and item["boundary"]]
     if boundary:
         figures["boundary_wrong_flags"] = boundary_wrong_flags(waves, vdd, boundary, figures["replica_code"], notes, word)
+        figures["boundary_replica_matches"] = boundary_replica_matches(waves, vdd, boundary)
         boundary_windows = [(request_at(waves, vdd, item), program.edge_time(item["cycle"]) + program.PERIOD)
                             for item in boundary if item["expect"][word] == 0]
         figures.update(boundary_figures(boundary_levels(waves, vdd, boundary_windows, word), notes))

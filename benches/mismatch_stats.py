@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ANALOG = ("margin_ps", "replica_lag_ps", "replica_lag_trip_ps", "boundary_margin_ps", "latency_ns")
-COUNTS = ("wrong_flags", "boundary_wrong_flags", "flipped_cells")
+COUNTS = ("wrong_flags", "boundary_wrong_flags", "boundary_replica_matches", "flipped_cells")
 LINE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 

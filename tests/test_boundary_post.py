@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import program
-from lookup_post import SETTLE, boundary_figures, boundary_levels, boundary_wrong_flags, precharge_figures, trip_lag
+from lookup_post import SETTLE, boundary_figures, boundary_replica_matches, boundary_levels, boundary_wrong_flags, precharge_figures, trip_lag
 from waveform import MeasureError
 
 VDD = 1.8
@@ -147,11 +147,22 @@ def test_a_boundary_miss_that_reads_a_match_counts_once(index):
     assert searches[index]["label"] in notes[0] and "match15" in notes[0]
 
 
-@pytest.mark.parametrize("read", [(0, "match15", 0.0), (2, "match3", VDD), (1, "rflag", VDD), (3, "match15", VDD / 2)])
+@pytest.mark.parametrize("read", [(0, "match15", 0.0), (2, "match3", VDD), (3, "match15", VDD / 2)])
 def test_each_wrong_flag_counts(read):
     index, name, level = read
     waves, searches = flag_waves(reads={(index, name): level})
     assert boundary_wrong_flags(waves, VDD, searches, REPLICA, []) == 1
+
+
+def test_the_replica_flag_counts_apart_from_the_words():
+    waves, searches = flag_waves(reads={(1, "rflag"): VDD, (2, "rflag"): VDD})
+    assert boundary_wrong_flags(waves, VDD, searches, REPLICA, []) == 0
+    assert boundary_replica_matches(waves, VDD, searches) == 2
+    clean, _ = flag_waves()
+    assert boundary_replica_matches(clean, VDD, searches) == 0
+    del clean["v(rflag)"]
+    with pytest.raises(MeasureError):
+        boundary_replica_matches(clean, VDD, searches)
 
 
 @pytest.mark.parametrize("code", [REPLICA, REPLICA + 2, REPLICA + 3])

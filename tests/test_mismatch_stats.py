@@ -9,7 +9,7 @@ def write_sample(root, number, margin, lag, code, boundary=0, extra=""):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(
         "note: first calibration pair split\n"
-        f"replica_code = {code}\nwrong_flags = 0\nflipped_cells = 0\nboundary_wrong_flags = {boundary}\n"
+        f"replica_code = {code}\nwrong_flags = 0\nflipped_cells = 0\nboundary_wrong_flags = {boundary}\nboundary_replica_matches = 0\n"
         f"latency_ns = 3.9\nmargin_ps = {margin}\nreplica_lag_ps = {lag}\nreplica_lag_trip_ps = {lag / 2}\n"
         f"boundary_margin_ps = {margin / 4}\n" + extra)
 
