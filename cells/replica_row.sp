@@ -116,8 +116,8 @@ xcharge14_0 vdd pre mid14_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * bit 15 misses on either key
 xsearch15_1 ml sl15 mid15_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
-xdata15_1 mid15_1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica lag, 2.8 sigma over mismatch at ss, 85 C
+xdata15_1 mid15_1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica lag, trimmed on the drawn tile against the boundary check at ss, 85 C
 xsearch15_0 ml slb15 mid15_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in nor_cell
-xdata15_0 mid15_0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica lag, 2.8 sigma over mismatch at ss, 85 C
+xdata15_0 mid15_0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica lag, trimmed on the drawn tile against the boundary check at ss, 85 C
 
 .ends replica_row

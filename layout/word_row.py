@@ -482,9 +482,9 @@ def rep_nor(layout, last=False):
     cell.track(Y_B, 0, W_BIT)
     search_gates(cell)
     bit_line_stubs(cell)
-    if last:  # data devices l=0.48 with their gates on vdd
+    if last:  # data devices l=0.40 with their gates on vdd
         for xg in (1.28, 2.12):
-            cell.gate(xg, 0.48, Y_B - 0.34, Y_WL + 0.135)
+            cell.gate(xg, 0.40, Y_B - 0.34, Y_WL + 0.135)
             cell.square("licon", xg, Y_WL, 0.085)
             cell.square("npc", xg, Y_WL, 0.185)
         cell.box("li", 1.28 - 0.085, Y_WL - 0.165, 2.12 + 0.085, Y_WL + 0.165)
