@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). Cases 25 to 28 came with the drawing of the word row and the replica row. Cases 29 to 36 came with a reading of the drawn rows' netlists and rail currents, and of the energy plan that followed, and were taken up with the tiles, the loads written from the drawing and the energy cuts. Cases 37 to 39 came with the model, its bench and the logic bench. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan and the specification added cases 11 to 14. The first transistor circuit was then read as netlists and waveforms at the five corners (cases 15 to 23), and the change of the delay-line start that followed was worked through in the same way (case 24). Cases 25 to 28 came with the drawing of the word row and the replica row. Cases 29 to 36 came with a reading of the drawn rows' netlists and rail currents, and of the energy plan that followed, and were taken up with the tiles, the loads written from the drawing and the energy cuts. Cases 37 to 39 came with the model, its bench and the logic bench, and cases 40 to 42 with the replica's redrawn tile, the boundary check and the recorded runs on the drawn rows. The table keeps each case that held, with the fix and the bench item or test that covers it. Items marked pending are listed in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +180,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 34
      - A replica-lag row at 0.8 vdd would measure precharge offsets, not the latch's decision: at ss the far word stands only 110 mV above 0.8 vdd when ``pre_b`` rises, and at 0.9 vdd there is no crossing at all.
      - serious
-     - The property is checked directly instead. After calibration, the two bit-15 misses are repeated after a hit at code R + 1, forced through a wrapper of the logic, and every flag that reads a match there is counted. This check is not built yet.
-     - Pending (``boundary_check`` in ``signoff/pending``).
+     - The property is checked directly instead. After calibration, the lookup and mismatch benches repeat both bit-15 misses after a hit at code R + 1, forced through a bench-side wrapper of the logic (``benches/cam_ctrl_boundary.sv``, which reads R from the logic's own register), and every word flag that reads a match there is counted. The lag at 0.8 vdd and both match lines' levels at the end of precharge and at that strobe are printed with no row.
+     - ``boundary_flags`` at every corner and ``boundary_flags_mismatch`` in every mismatch sample (``boundary_wrong_flags``, zero), with ``boundary_margin_ps`` printed beside the count; ``tests/test_boundary_post.py`` and ``tests/test_boundary_wrapper.py``.
    * - 35
      - A two-row stack cannot show that the tiles abut. Stacked above word 15, the replica's energizer tie landed on word 15's vdd rail and its ``pre`` wire on the ``pre_b`` strap, its ``pre`` inverter lay outside the row, and two unmirrored rows put their met1 rails 0.10 um apart.
      - serious
@@ -191,7 +191,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Too many runs in one step. Energy, the replica's neighbours, the boundary check and the recorded runs (drift at five corners, the crossings, forty mismatch samples) would have held more than three hours of runs after integration.
      - minor
      - Energy comes first, with the tiles, ``array_top`` and the generated loads. The replica's neighbours, the boundary check and the recorded runs follow the model.
-     - Pending (``boundary_check`` and the figures of the plan in ``signoff/pending``).
+     - Cases 34, 40, 41 and 42.
    * - 37
      - A planted fault in the model's figures that nothing catches. A delay-line stage sized wrong moves the model's strobe delays, but the model takes its parameters from the same faulty line, calibration absorbs the slip, and the latency comparison runs at the calibrated code.
      - serious
@@ -207,3 +207,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - A 0.42 um nmos driven by the inverted bias holds the footer node at vss between searches, when no starved device conducts.
      - ``model_step_max`` at every corner, measured on the second of two back-to-back searches at each code.
+   * - 40
+     - The replica's ``pre`` ran on the wl track beside the replica's match line and coupled 4.0 fF into it, while a word's match line has its static word line there. At the rise of ``pre_b`` the replica stood 101 to 136 mV above word 15 at tt and ss, so the replica lag (98 to 298 ps over the corners) was made of offsets, not of a copy plus the replica's own lag.
+     - serious
+     - The replica's wl track carries vss over a word line's length, its bit-line columns are tied to vss, and ``pre`` runs on a met1 track above the chargers. The replica's match line then carries 0.013 fF to ``pre`` and stands within 4 mV of word 15's at the rise of ``pre_b`` in calibration. The lag grew to 239 ps at tt and 299 ps at ss, and the bit-15 data devices were trimmed from 0.48 to 0.40 um (134 to 378 ps). A trial at 0.30 um gave a boundary margin of -146 ps at ss and a lag at 0.8 vdd of 19 ps in one mismatch sample, so it was not kept (design notes).
+     - DRC and LVS of ``replica_row`` and ``array_top``; ``replica_lag``, ``replica_lag_mismatch``, ``boundary_flags`` and ``boundary_flags_mismatch``.
+   * - 41
+     - The crossings of the ranges and the supply drift at four corners had not been run on the drawn rows, and the row deck strobes at a fixed time.
+     - minor
+     - The row deck keeps its fixed strobe, since the lookup bench covers the same row at the macro's strobe. The crossings and both drift decks at every corner are recorded make targets, rerun on the drawn rows.
+     - ``make crossings`` (``doc/crossings.md``) and ``make drift`` (README).
+   * - 42
+     - Ten mismatch samples of one seed show little of the strobe margin's spread, which two single pull-down paths and the place of the calibrated boundary inside a step set.
+     - minor
+     - A recorded run of forty samples at ss, 1.62 V, 85 C with a seed that CI does not use prints the least, mean and sigma of the margin and both lags, the spread of R and the margin's mean less three sigma (``benches/mismatch_stats.py``).
+     - ``make mismatch-long`` (README), ``tests/test_mismatch_stats.py``.

@@ -1,9 +1,10 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from icarus import compile_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests" / "cam_ctrl_boundary_tb.sv", ROOT / "benches" / "cam_ctrl_boundary.sv",
@@ -13,13 +14,7 @@ CLOSING = re.compile(r"^boundary bench done: (\d+) checks, (\d+) errors$")
 
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
-    output = tmp_path_factory.mktemp("boundary") / "boundary.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "cam_ctrl_boundary_tb", "-o", str(output)]
-                            + [str(source) for source in SOURCES], capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return output
+    return compile_bench(tmp_path_factory.mktemp("boundary"), SOURCES, top="cam_ctrl_boundary_tb")
 
 
 # R = 14 and 15 saturate at 15

@@ -1,9 +1,10 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from icarus import compile_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cam_ctrl_ready_tb.sv"
@@ -12,13 +13,7 @@ CLOSING = re.compile(r"^ready bench done: (\d+) checks, (\d+) errors$")
 
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
-    output = tmp_path_factory.mktemp("ready") / "ready.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(output), str(BENCH), str(ROOT / "rtl" / "cam_ctrl.sv")],
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return output
+    return compile_bench(tmp_path_factory.mktemp("ready"), [BENCH, ROOT / "rtl" / "cam_ctrl.sv"])
 
 
 @pytest.mark.parametrize("seed", [1, 7, 20261221])

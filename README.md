@@ -29,21 +29,22 @@ Every phase of a search is timed from the rising edge of `req` by `ctrl`. A disc
 
 The delay line starts two stages before the end of the precharge timer (`delay_start`), so that code 0 strobes several steps before the replica crosses half supply, and the code that calibration finds lies inside the line. Each stage of the line is starved by a long nmos whose gate the bias drives to vdd from the start of the precharge window to `done`, and a stage beyond the code never fires, so the wave stops at the selected tap. The stages share one footer, which `start` turns on, and a small clamp holds the footer's node at vss while the bias is off, so a long search no longer delays the first stage of the next one. A latch `armed`, set by the discharge pulse and cleared by `done` or `rst`, gates the start and the bias, and drives `active`. Between searches `active` is low, and the clamp of every row holds its match line at ground.
 
-The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.48 um long, while the data devices of the real NOR cells are 0.64 um wide, so it crosses half supply 100 to 292 ps after the slowest real single miss at the five corners (lookup bench, extracted rows). Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
+The replica row copies word 15's slowest case, a bit-15 miss straight after an exact hit. Its stack nodes are charged to vdd - Vt during precharge, as a hit leaves them, and its bit-15 data devices are 0.40 um long, while the data devices of the real NOR cells are 0.64 um wide, so it crosses half supply 134 to 378 ps after the slowest real single miss at the five corners, and 80 % of the supply 50 to 146 ps after it (lookup bench, extracted rows). Its match line has the static neighbours of a word's, so both lines start the evaluation within 50 mV of each other. Calibration finds R, the largest code at which the replica still reads a match, by a successive-approximation search with two agreeing replica searches a step, and sets `code` to R + 3.
 
 ## Results
 
 The word row and the replica row are drawn (`layout/word_row.py`), and every bench that holds them simulates their netlists as extracted by Magic (capacitance only), while the rest of the macro is simulated from its schematics with junction areas and estimated wire loads. In the lookup, mismatch and drift benches the fifteen other words are lumped loads, and the lines that reach every row carry their wire, all written by `benches/loads.py` from the extraction of `array_top` into `benches/array_loads.sp`. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/NAME/report.json`. The model's figures come from the model bench (`signoff sim signoff/towline_cam.toml model --corner CORNER`), whose parameters are measured on block decks at the same corner.
 
-The figures below come from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, which gave SIGNOFF PASS on both configurations.
+The figures below come from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, which gave SIGNOFF PASS on both configurations, except the lookup rows (latency, strobe margin, replica lag, R), which come from the lookup runs of the redrawn and trimmed replica in the next table.
 
 | Row | Limit | tt | Model, tt | Bench |
 |---|---|---|---|---|
 | search_typical, wrong flags | 0 | 0 | 0 in 10,000 random searches | lookup, extracted rows |
 | cells_kept, flipped cells | 0 | 0 | | lookup, extracted rows |
 | latency, request to valid flags | 6.0 ns | 2.60 ns | 2.53 ns (2.52 ns on transistors at the same code) | lookup, extracted rows; model |
-| strobe_margin | 150 to 800 ps | 358 ps | | lookup, extracted rows |
-| replica_lag (project row) | at least 30 ps | 131 ps | | lookup, extracted rows |
+| strobe_margin | 150 to 800 ps | 354 ps | | lookup, extracted rows |
+| replica_lag (project row) | at least 30 ps | 184 ps |
+| boundary_flags, wrong flags at code R + 1 (project row) | 0 | 0 | | lookup, extracted rows | | lookup, extracted rows |
 | replica_code, R (project row) | 1 to 12 | 4 | 4 | lookup, extracted rows; model |
 | row_reads, drawn word row alone | 0 | 0 | | row, extracted row |
 | array_typical, wrong flags and flipped cells | 0 | 0 | | array, extracted rows |
@@ -56,15 +57,17 @@ The figures below come from `signoff run signoff/towline_cam.toml` in the clean-
 | logic_bench, logic_reset | 0 | | 0 failures, 0 unknown outputs | logic |
 | flow_routed and the four slacks | 0 violations, slack at least 0 | | 0, 0.483, 0.398, 1.005, 0.158 ns | flow |
 
-Lookup bench at every corner, with the word row and the replica row extracted (`signoff sim signoff/towline_cam.toml lookup --corner CORNER` gives the same figures). The last column is the latency of the drawn rows before they were tiles and before the energy cuts, from the same command on that circuit (commit a8c9aac).
+Lookup bench at every corner, with the word row and the replica row extracted, from `signoff sim signoff/towline_cam.toml lookup mismatch` on the replica with 0.40 um bit-15 data devices (the loads of that run were written before the trim and differ by 0.01 fF on `sl15` and `slb15`). The replica lag is measured from the slowest bit-15 single miss of word 15 to the replica's crossing in calibration, at half supply and at 80 % of the supply (the trip column). The boundary columns come from the two bit-15 misses after a hit that every run repeats at code R + 1, the first code at which the replica reads a miss. The boundary margin is the strobe of code R + 1 less word 15's half-supply crossing, so a negative one means that the latch read the miss above half supply.
 
-| Corner | Supply, temperature | Wrong flags | Flipped cells | R | Code | Replica lag | Strobe margin | Margin at code 8 | Latency | Latency before |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V, 27 C | 0 | 0 | 4 | 7 | 131 ps | 358 ps | 503 ps | 2.60 ns | 2.70 ns |
-| ss | 1.62 V, 0 C | 0 | 0 | 3 | 6 | 185 ps | 290 ps | 723 ps | 3.70 ns | 4.08 ns |
-| ff | 1.98 V, 85 C | 0 | 0 | 4 | 7 | 143 ps | 261 ps | 369 ps | 1.97 ns | 2.15 ns |
-| sf | 1.62 V, 0 C | 0 | 0 | 4 | 7 | 98 ps | 414 ps | 588 ps | 3.36 ns | 3.66 ns |
-| fs | 1.62 V, 85 C | 0 | 0 | 3 | 6 | 298 ps | 253 ps | 624 ps | 3.12 ns | 3.41 ns |
+| Corner | Supply, temperature | Wrong flags | R | Code | Replica lag | Lag at 0.8 vdd | Strobe margin | Margin at code 8 | Latency | Boundary wrong flags | Boundary margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 V, 27 C | 0 | 4 | 7 | 184 ps | 73 ps | 354 ps | 500 ps | 2.60 ns | 0 | 65 ps |
+| ss | 1.62 V, 0 C | 0 | 4 | 7 | 233 ps | 83 ps | 513 ps | 717 ps | 3.93 ns | 0 | 62 ps |
+| ff | 1.98 V, 85 C | 0 | 5 | 8 | 195 ps | 65 ps | 365 ps | 365 ps | 2.08 ns | 0 | 145 ps |
+| sf | 1.62 V, 0 C | 0 | 4 | 7 | 134 ps | 50 ps | 410 ps | 580 ps | 3.35 ns | 0 | 47 ps |
+| fs | 1.62 V, 85 C | 0 | 4 | 7 | 378 ps | 146 ps | 442 ps | 617 ps | 3.32 ns | 0 | 41 ps |
+
+No cell flipped at any corner. At the rise of `pre_b` the replica's match line stands 20 to 50 mV above word 15's after a bit-15 miss, against 101 to 136 mV when the replica's `pre` ran beside its match line (design notes). Before the redrawn tile the same runs gave R 3 to 4, lags of 98 to 298 ps and a latency of 3.70 ns at ss, on offsets rather than on the replica's own stacks. The latency at ss, 3.93 ns, is inside the plan's target of 4.0 ns.
 
 The model bench at every corner, from the same run (`signoff sim signoff/towline_cam.toml model --corner CORNER` gives the same figures). The model calibrates through `cam_ctrl` on its own parameters, and the transistor search runs at the model's code.
 
@@ -78,9 +81,21 @@ The model bench at every corner, from the same run (`signoff sim signoff/towline
 
 The delay-line block bench (`signoff sim benches/blocks.toml delay_line --corner CORNER`, every code three times, each path through its own `ctrl`) gave steps of 139 to 149 ps at tt, 105 to 114 ps at ff and 209 to 222 ps at ss, 1.62 V, 0 C, with the shortest step from code 0 to code 1 at every corner, on the delay line before its footer clamp was added, and has not been rerun since. It measures the first search after reset, while the model bench measures the second of two searches at each code, as the macro runs. The bias rises 550 ps ahead of the start at tt.
 
-The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted) gave no wrong flag and no flipped cell in any sample, with R from 3 to 4, replica lags from 197 to 450 ps, strobe margins from 181 to 577 ps and latencies from 3.70 to 4.01 ns, each sample in nine calibration searches. The three devices that the footer clamp added to the delay line changed the order of the mismatch draws, so these are other samples than before. The earlier draw with the same seed had one sample (sample 4) whose bit-15 pull-down in word 15 was slow, with a lag of 56 ps and a margin of 137 ps, under the 150 ps that the strobe-margin row holds at the five corners. No row gates the mismatch margin, and the case stays listed in `signoff/pending` until a longer run shows the spread.
+The mismatch bench (ss, 1.62 V, 85 C, ten fixed-seed samples, each recalibrated, rows extracted, the same run as the table above) gave no wrong flag, no boundary wrong flag and no flipped cell in any sample, with R from 3 to 4, replica lags from 211 to 428 ps at half supply and 57 to 172 ps at 80 % of the supply, strobe margins from 310 to 568 ps and latencies from 3.70 to 4.01 ns, each sample in nine calibration searches. In five samples the strobe of code R + 1 came before word 15's half-supply crossing, by up to 183 ps with the line still at 0.70 vdd (sample 6), and the latch read every miss there, because it decides near 0.8 vdd. In sample 6 the replica's flag read a match in the two boundary searches whose key has bit 15 high. The replica discharges through the bit-15 path that the key selects, calibration ran with that bit low, and the other path's own draw is slower, so that case lies on the safe side and is printed apart (`boundary_replica_matches`).
 
-The latency at ss, 3.70 ns, is inside the plan's target of 4.0 ns and the 6.0 ns limit, and so are the mismatch samples at 85 C. It fell from 4.08 ns on the drawn rows before the energy cuts, because the set pulse of the `nsl_en` latch now follows the end of the precharge window by one stage instead of three, and `nsl_en`, the latch's own node, rises in one stage from it.
+`make mismatch-long` ran forty samples at the same conditions with a seed that CI does not use (`signoff sim ... mismatch --samples 40 --seed 20261223`, summary by `benches/mismatch_stats.py`). No sample gave a wrong flag, a boundary wrong flag or a flipped cell, and R was 4 in 38 samples and 3 in two.
+
+| Figure | Least | Mean | Sigma |
+|---|---|---|---|
+| strobe margin | 329 ps | 537 ps | 77 ps |
+| replica lag, half supply | 146 ps | 368 ps | 94 ps |
+| replica lag, 0.8 vdd | 30 ps | 144 ps | 49 ps |
+| boundary margin at code R + 1 | -130 ps | 55 ps | 63 ps |
+| latency | 3.74 ns | 4.00 ns | 0.06 ns |
+
+The margin's mean less three sigma is 307 ps, above the 150 ps that the strobe-margin row holds at the corners. The replica's flag read a match at code R + 1 in 11 of the 160 boundary searches, every one with the key's bit 15 at the polarity that calibration did not use. The least lag at 0.8 vdd, 30 ps, is 2.3 sigma under the mean, so the boundary check rests on that level with little to spare in a sample much rarer than these forty.
+
+The latency at ss, 3.93 ns, is inside the plan's target of 4.0 ns and the 6.0 ns limit, and the mismatch samples at 85 C reach 4.01 ns. It was 4.08 ns on the drawn rows before the energy cuts, and fell because the set pulse of the `nsl_en` latch now follows the end of the precharge window by one stage instead of three, and `nsl_en`, the latch's own node, rises in one stage from it.
 
 The flag latch reads a falling match line as a miss while the line is still well above half supply, because the line keeps falling while the latch resolves. The boundary that calibration finds therefore lies ahead of the replica's half-supply crossing, and the strobe margin, which the specification measures from the half-supply crossing, lies between two and three steps plus the lag, less that lead. With the NOR cells' data devices at 0.42 um, the drawn replica crossed 80 % of the supply at the same time as the slowest real single miss (ff, 1.98 V, `drift_up` deck) and half supply 124 ps after it, because its 0.48 um data devices slow mainly the later part of its fall. The NOR cells' data devices are therefore 0.64 um wide, so that a real single miss falls sooner than the replica from the start.
 
@@ -151,18 +166,17 @@ The array rail at ff rose from 0.49 uA on the earlier schematic to 0.68 uA on th
 
 ### Drift
 
-The code is set once, by the calibration after reset. Two decks calibrate at one end of the supply range, move the supply of the core and the logic to the other end over 32 ns, and then search with the code found: single misses in bit 15 straight after exact hits, and exact hits straight after searches that miss in all three energizer bits. From `signoff sim signoff/towline_cam.toml drift_down drift_up --corner CORNER`, with the `drift_down` and `drift_up` rows (no wrong flag, margin at least 150 ps) judged at ff in CI. The ff row comes from the extracted rows of the present circuit. The other rows come from the same command on the schematic before the rows were drawn (commit 67d66c0) and have not been rerun:
+The code is set once, by the calibration after reset. Two decks calibrate at one end of the supply range, move the supply of the core and the logic to the other end over 32 ns, and then search with the code found: single misses in bit 15 straight after exact hits, and exact hits straight after searches that miss in all three energizer bits. CI judges the `drift_down` and `drift_up` rows (no wrong flag, margin at least 150 ps) at ff. `make drift` runs both decks at every corner (`signoff sim signoff/towline_cam.toml drift_down drift_up --corner tt,ss,ff,sf,fs`, extracted rows, the replica with 0.40 um bit-15 data devices):
 
-| Corner | 1.98 to 1.62 V: code, margin | 1.62 to 1.98 V: code, margin | Source |
-|---|---|---|---|
-| ff | 7, 376 ps | 7, 260 ps | extracted rows |
-| tt | 7, 541 ps | 6, 175 ps | earlier schematic |
-| ss | 7, 606 ps | 6, 181 ps | earlier schematic |
-| ff | 7, 493 ps | 6, 159 ps | earlier schematic |
-| sf | 7, 616 ps | 6, 191 ps | earlier schematic |
-| fs | 7, 480 ps | 7, 280 ps | earlier schematic |
+| Corner | 1.98 to 1.62 V: R, code, margin | 1.62 to 1.98 V: R, code, margin |
+|---|---|---|
+| tt | 4, 7, 428 ps | 4, 7, 299 ps |
+| ss | 4, 7, 504 ps | 4, 7, 353 ps |
+| ff | 5, 8, 523 ps | 4, 7, 257 ps |
+| sf | 5, 8, 579 ps | 4, 7, 297 ps |
+| fs | 4, 7, 433 ps | 4, 7, 311 ps |
 
-No search gave a wrong flag. The stage current of the delay line follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings` on the mirrored bias that the line had before the energy cuts, not rerun since). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff on the extracted rows of the present circuit, calibration at 1.62 V and at 1.98 V ends on the same code, 7, and the margin after a rise is 260 ps against 261 ps for the code calibrated at 1.98 V (lookup bench at ff). A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
+No search gave a wrong flag. The stage current of the delay line follows the supply, but the step lengthens more steeply than the match line discharges as the supply falls: from 1.98 to 1.62 V the slowest single-miss crossing, counted from the request, comes 1.34 to 1.53 times later, and the step 1.48 to 1.64 times longer (delay-line block bench at ss and ff, 0 and 85 C, from `make crossings` on the mirrored bias that the line had before the energy cuts, not rerun since). A fall in supply after calibration therefore adds about one step of margin, and a rise takes about one away. At ff calibration at 1.98 V ends on code 8 and at 1.62 V on code 7, so a rise after calibration at 1.62 V leaves 257 ps, against 365 ps for the code calibrated at 1.98 V (lookup bench at ff). A pulse on `rst_n` recalibrates at the new supply, but no corner needed it to meet the rows.
 
 Temperature drift is run by `make drift-temperature`, outside CI. The bench calibrates at one end of the temperature range, and a second run searches at the other end with that code forced (schematic before the rows were drawn, at the corner's supply, not rerun since):
 
@@ -246,7 +260,7 @@ make test       # installs the Python packages, runs the pytest tests and signof
 
 The bench decks select the KLU solver, which ran the first 60 ns of the lookup bench in about half the CPU time of the default solver in the stock ngspice build, and the configuration sets `patience = 4` on the bench time-outs.
 
-`make array`, `make standby`, `make mismatch` and `make model` run the other benches at tt, `make logic-bench` runs the logic bench and the reset test, `make flow` runs the stock flow on `cam_ctrl`, and `make blocks` runs the delay-line block bench (all codes, with the bias and strobe driver). `make plots` draws the datasheet's curves into `doc/` from the run folder of the last `signoff run` of `signoff/towline_cam.toml`, with matplotlib. `make drift` runs the two supply-drift decks, `make drift-temperature TEMPERATURE_CORNER=ss` the temperature drift (four runs, about 20 minutes, summary in `build/drift_temperature/summary.log`), and `make crossings` the benches at the crossings of the ranges (results in `doc/crossings.md`). These last two run outside CI. The stimulus files `benches/*_stimulus.sp` are generated by `benches/program.py` (`make stimulus`) and committed.
+`make array`, `make standby`, `make mismatch` and `make model` run the other benches at tt, `make logic-bench` runs the logic bench and the reset test, `make flow` runs the stock flow on `cam_ctrl`, and `make blocks` runs the delay-line block bench (all codes, with the bias and strobe driver). `make plots` draws the datasheet's curves into `doc/` from the run folder of the last `signoff run` of `signoff/towline_cam.toml`, with matplotlib. `make drift` runs the two supply-drift decks at every corner, `make drift-temperature TEMPERATURE_CORNER=ss` the temperature drift (four runs, about 20 minutes, summary in `build/drift_temperature/summary.log`), `make crossings` the benches at the crossings of the ranges (results in `doc/crossings.md`, in two halves, `make crossings-macro` and `make crossings-delay-line`, whose runs hold up to 8 GB each), and `make mismatch-long` forty mismatch samples with a seed of their own (summary in `build/mismatch_long.summary`). These run outside CI. The stimulus files `benches/*_stimulus.sp` are generated by `benches/program.py` (`make stimulus`) and committed.
 
 `make gds` draws the word row, the replica row and their three cells into `build/gds/` (also part of `make all`), and `make picture` renders `doc/word_row.png` from the drawn row with `layout/render.py`. `make loads` extracts `array_top` (`signoff extract signoff/word_row.toml array_top`) and writes `build/array_loads.sp` from it with `benches/loads.py`, and the committed `benches/array_loads.sp` is a copy of that file, which the `rebuilt` check of `signoff/word_row.toml` compares with the fresh one. `make test` runs `signoff run` on `signoff/towline_cam.toml` and `signoff/word_row.toml` side by side.
 

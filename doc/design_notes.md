@@ -214,3 +214,27 @@ The replica's wl track now carries vss over the same length as a word's wl, tied
 | ss | vss on the wl track, bit-line columns | 4 | 7 | 507 | 299 | 3.92 | 0 | 1.426, 1.422 |
 
 The figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER` with the rows extracted, and the levels are the first of the nine calibration searches, which the others follow within 5 mV.
+
+## Replica lag trimmed on the redrawn tile
+
+With static neighbours the replica lagged word 15's slowest single miss by 239 ps at tt and 299 ps at ss, and the excess held R at 4 and the latency at ss at 3.92 ns. The bit-15 data devices of the replica were shortened in two trials, each run with `signoff sim signoff/towline_cam.toml lookup mismatch` on the extracted rows.
+
+| Bit-15 data devices | Lag, corners | Lag at 0.8 vdd, corners | Boundary margin at ss | Mismatch samples run | Least lag at 0.8 vdd in them | Boundary wrong flags |
+|---|---|---|---|---|---|---|
+| 0.48 um | 239 ps (tt), 299 ps (ss) | not printed then | not printed then | none | | |
+| 0.30 um | 119 ps (tt), 152 ps (ss) | 47 ps (tt, ss) | -146 ps, R 3 | 4 | 19 ps (sample 3) | 0 |
+| 0.40 um | 134 to 378 ps | 50 to 146 ps | 62 ps, R 4 | 10 | 57 ps (sample 8) | 0 |
+
+At 0.30 um the latency at ss fell to 3.70 ns, but at ss the strobe of code R + 1 came 146 ps before word 15's half-supply crossing, so the flags there were right only because the latch decides near 0.8 vdd, and one mismatch sample kept a lag of only 19 ps at that level. The 0.40 um devices keep every boundary margin at the corners positive (41 to 145 ps) and every lag at 0.8 vdd at 50 ps or more. R and the latency at tt and ss are the same as with 0.48 um, since the boundary of R stays inside the same step there.
+
+## Replica flag at code R + 1 with the key's other bit-15 polarity
+
+The first cut of `boundary_wrong_flags` counted `rflag` with the words' flags. In the 0.30 um trial, mismatch sample 3 read `rflag` as a match in the two boundary searches whose key has bit 15 high, although every word flag was right. The replica discharges through the bit-15 path that `key[15]` selects, and each path has its own draw. Calibration ran with the key at 0, so it saw only the other path, and the slower path then reads a match one code above R + 1 in its own searches. A slower path lies on the safe side, because a calibration through it would end on a later code. The count of word flags is now `boundary_wrong_flags`, and the replica's reads at code R + 1 are printed as `boundary_replica_matches` with no row. The benches calibrate with the key at 0 only, so a replica path that is faster than the other is checked only when it is the one that calibrates.
+
+## Model bench time
+
+The model bench's timing deck ran its 32 requests in one run at a 15 ps step, about 130 s at tt, and its flag-latch trials waited for the rows deck, so a corner took about 180 s alone and the planted fault of the model's step row took 422 s of CI's fault phase. The deck now runs as two halves side by side, codes 15 to 8 and codes 7 to 0, each from reset, with the flag trials beside the rows deck. At tt the strobe delays are the same to 0.05 ps and the model's latency error is unchanged (0.242 %). A larger time step was tried first: a 60 ps ceiling ran the deck in 53 s but moved the strobe delays by 20 to 132 ps, so the 15 ps step stays. The timing energy of code 8 is now 59 fJ lower at tt, because its window no longer holds the change of all four code bits to code 7 that the single deck made inside it.
+
+## Delay-line crossings out of memory
+
+The first `make crossings-delay-line` on the present delay line ran beside six lookup and mismatch simulations, and the kernel killed five of its eight runs (ngspice exit code -9). A delay-line run of the block bench holds 4.4 to 6 GB, so its runs must have the machine nearly to themselves. The three that finished are in `doc/crossings.md`.
