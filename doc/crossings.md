@@ -33,15 +33,16 @@ The stretch row at the fast corner and 85 C (2 uA) is met. The bench also prints
 
 ## Delay-line block bench
 
-From `make crossings-delay-line` (`signoff sim -j 2 --out build/crossings/delay_line benches/blocks.toml delay_line --corner ss,ff --at temp=0,85 --at vdd=1.62,1.98`) on the present delay line, whose starved devices are long nmos with their gates at vdd while it runs and whose stage footer is clamped to vss between searches. The bench runs every code three times, each path through its own `ctrl`, and the step is the mean over the fifteen codes. The first run of the target shared the machine with six lookup and mismatch simulations, and the kernel killed five of its eight runs for memory (a run holds 4.4 to 8 GB). The three that finished are below, with ff, 1.98 V, 0 C, run again alone with the same command narrowed to that crossing. The other four crossings (ss at 85 C and both supplies, ff at 0 C and 1.62 V, ff at 85 C and 1.62 V) have not been run on this delay line.
+From `make crossings-delay-line` (`signoff sim -j 2 --out build/crossings/delay_line benches/blocks.toml delay_line --corner ss,ff --at temp=0,85 --at vdd=1.62,1.98`) on the present delay line, whose starved devices are long nmos with their gates at vdd while it runs and whose stage footer is clamped to vss between searches. The bench runs every code three times, each path through its own `ctrl`, and the step is the mean over the fifteen codes. The first run of the target shared the machine with six lookup and mismatch simulations, and the kernel killed five of its eight runs for memory (a run holds 4.4 to 8 GB). The three that finished are below, with ff, 1.98 V, 0 C and ss, 1.62 V, 85 C run again one at a time with the same command narrowed to that crossing. The other three crossings (ss at 1.98 V and 85 C, ff at 1.62 V and 0 C, ff at 1.62 V and 85 C) have not been run on this delay line.
 
 | Corner, supply, temperature | Code 0 | Step | Code 0 to 1 | Shortest step | Longest step | Strobe width | Repeat error | Bias error |
 |---|---|---|---|---|---|---|---|---|
 | ss, 1.62 V, 0 C | 412 ps | 215.5 ps | 208.9 ps | 208.9 ps | 222.0 ps | 375 ps | 21.0 ps | 0.58 % |
+| ss, 1.62 V, 85 C | 410 ps | 226.6 ps | 220.1 ps | 220.1 ps | 232.7 ps | 390 ps | 17.7 ps | 0.65 % |
 | ss, 1.98 V, 0 C | 270 ps | 142.5 ps | 137.3 ps | 137.3 ps | 147.1 ps | 264 ps | 10.4 ps | 1.02 % |
 | ff, 1.98 V, 0 C | 199 ps | 98.1 ps | 93.2 ps | 93.2 ps | 101.6 ps | 162 ps | 9.2 ps | 1.68 % |
 | ff, 1.98 V, 85 C | 213 ps | 110.3 ps | 104.2 ps | 104.2 ps | 113.9 ps | 178 ps | 10.6 ps | 1.66 % |
 
 The repeat error is the largest difference between a code's delay after the second or third start and after the first, and the bias error the difference between the bias at the first start and its settled value. At every crossing run each step is positive, every stage is back at its rail before each start (`idle_ok`), and `done` rises 34 to 178 ps after the strobe has fallen.
 
-The plan holds the step to at least 100 ps at ff and at most 230 ps at ss. Both hold at the locked corners (104.2 ps at ff, 1.98 V, 85 C here, and 105.7 ps in the model bench, which measures the second of two searches at each code). At ff, 1.98 V and 0 C the step from code 0 to code 1 is 93.2 ps and the mean step 98.1 ps, under the floor, while the lookup bench at the same crossing gives a strobe margin of 234 ps and no wrong flag, boundary ones included. The longest step at ss, 1.62 V, 0 C is 2.38 times this shortest one, wider than the plan's window, because the starved devices keep the supply gain of an nmos with its gate at vdd. This case stays in `signoff/pending`.
+The plan holds the step to at least 100 ps at ff and at most 230 ps at ss. Both hold at the locked corners (104.2 ps at ff, 1.98 V, 85 C here, and 105.7 ps in the model bench, which measures the second of two searches at each code). At ff, 1.98 V and 0 C the step from code 0 to code 1 is 93.2 ps and the mean step 98.1 ps, under the floor, while the lookup bench at the same crossing gives a strobe margin of 234 ps and no wrong flag, boundary ones included. At ss, 1.62 V, 85 C the longest step is 232.7 ps, over the 230 ps ceiling, while the lookup bench at that crossing gives a strobe margin of 549 ps and no wrong flag. That step is 2.50 times the shortest one at ff, 1.98 V, 0 C, wider than the plan's window, because the starved devices keep the supply gain of an nmos with its gate at vdd. This case stays in `signoff/pending`.
