@@ -19,13 +19,9 @@ WORDS = 16
 PERIOD = 8e-9
 WORD = 0xb3a2
 
-# timing deck: requests from 2 ns, two at each code from the highest down, the second one measured
-# Codes 15 to 8 and 7 to 0 run as two decks side by side, each from reset.
+# timing deck: 32 requests from 2 ns, two at each code from 15 down to 0, the second one measured
 TIMING_FIRST = 2e-9
 TIMING_CODES = [CODES - 1 - k // 2 for k in range(2 * CODES)]
-TIMING_RUNS = {"high": TIMING_CODES[:CODES], "low": TIMING_CODES[CODES:]}
-EDGE = 0.1e-9
-CODE_LEAD = 1.5e-9
 # energy windows open 1 ns ahead of a request, after the code change 1.5 ns ahead of it
 ENERGY_LEAD = 1e-9
 
@@ -75,53 +71,13 @@ def code_at(waves, vdd, at):
     return code
 
 
-def timing_stimulus(codes):
-    """Requests every PERIOD from TIMING_FIRST, half a period each, and the code bits, which change
-    CODE_LEAD ahead of the first request at a new code."""
-    request = ["0 0"]
-    for index in range(len(codes)):
-        start = TIMING_FIRST + index * PERIOD
-        request.append(f"{start * 1e9:.4g}n 0 {(start + EDGE) * 1e9:.4g}n {{vdd}} "
-                       f"{(start + PERIOD / 2) * 1e9:.4g}n {{vdd}} {(start + PERIOD / 2 + EDGE) * 1e9:.4g}n 0")
-    lines = [f".param timing_stop={(TIMING_FIRST + len(codes) * PERIOD) * 1e9:.4g}n",
-             "vreq_in req_in 0 pwl(" + "\n+ ".join(request) + ")"]
-    for bit in range(4):
-        level = (codes[0] >> bit) & 1
-        points = [f"0 {'{vdd}' if level else 0}"]
-        for index in range(1, len(codes)):
-            new = (codes[index] >> bit) & 1
-            if new != level:
-                change = TIMING_FIRST + index * PERIOD - CODE_LEAD
-                points.append(f"{change * 1e9:.4g}n {'{vdd}' if level else 0} "
-                              f"{(change + EDGE) * 1e9:.4g}n {'{vdd}' if new else 0}")
-                level = new
-        lines.append(f"vcode_in{bit} code_in{bit} 0 pwl(" + "\n+ ".join(points) + ")")
-    return "\n".join(lines) + "\n"
-
-
-def merge_timing(parts):
-    """One set of timing figures from runs that each cover some of the codes."""
-    merged = {"t_nsl": worst([part["t_nsl"] for part in parts], "max"),
-              "t_clear": worst([part["t_clear"] for part in parts], "max")}
-    for name in ("t_strobe", "t_done", "e_timing"):
-        values = [None] * CODES
-        for part in parts:
-            for code, value in enumerate(part[name]):
-                if value is not None:
-                    if values[code] is not None:
-                        raise MeasureError(f"code {code} measured in two timing runs")
-                    values[code] = value
-        merged[name] = values
-    return merged
-
-
-def timing_figures(waves, vdd, codes=TIMING_CODES):
+def timing_figures(waves, vdd):
     """Per code: strobe delay from nsl_en, strobe to done and timing-rail energy, with req to nsl_en and the flag clear."""
     time = waves["time"]
     half = vdd / 2
     strobe, ending, timing = [None] * CODES, [None] * CODES, [None] * CODES
     nsl, clear = [], []
-    for index, code in enumerate(codes):
+    for index, code in enumerate(TIMING_CODES):
         start = TIMING_FIRST + index * PERIOD
         end = start + PERIOD
         request = required(crossing(time, signal(waves, "req"), half, "rise", after=start - 0.5e-9, before=start + 1e-9),
@@ -430,17 +386,13 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
     notes = []
 
-    # block decks side by side: the two halves of the timing deck, the rows, and the flag latch's trials
+    # block decks: timing on one core, rows and then the flag latch on another
     decks = {name: compose(ROOT / "benches" / f"{name}.sp", folder, header, netlist)
-             for name in ("model_rows", "model_flag", "model_search")}
-    for run, codes in TIMING_RUNS.items():
-        run_folder = folder / f"timing_{run}"
-        run_folder.mkdir(exist_ok=True)
-        (run_folder / ".spiceinit").write_text(SPICEINIT)
-        (run_folder / "timing_stimulus.sp").write_text(timing_stimulus(codes))
-        decks[f"timing_{run}"] = compose(ROOT / "benches" / "model_timing.sp", run_folder, header, netlist)
-    running = {name: start_ngspice(decks[name]) for name in ("timing_high", "timing_low", "model_rows")}
+             for name in ("model_timing", "model_rows", "model_flag", "model_search")}
+    timing_run = start_ngspice(decks["model_timing"])
     try:
+        run_ngspice(decks["model_rows"])
+
         def trial(strobe_at):
             (folder / "model_flag_trial.sp").write_text(
                 f".param strobe_at={strobe_at:.6e} stop_at={strobe_at + FLAG_SETTLE:.6e}\n")
@@ -449,11 +401,9 @@ def main():
 
         resolve, resolved_below = bisect_strobe(trial, FLAG_LATE, *FLAG_RANGE, FLAG_STEPS)
     finally:
-        for name, process in running.items():
-            finish_ngspice(decks[name], *process)
+        finish_ngspice(decks["model_timing"], *timing_run)
 
-    timing = merge_timing([timing_figures(load(folder / f"timing_{run}" / "model_timing.dat"), vdd, codes)
-                           for run, codes in TIMING_RUNS.items()])
+    timing = timing_figures(load(folder / "model_timing.dat"), vdd)
     rows = rows_figures(load(folder / "model_rows.dat"), load(folder / "model_rows_idle.dat"), vdd)
     values = parameters(timing, rows, resolve)
     heading = (f"corner {corner}, {vdd:g} V, {temp:g} C, from benches/model_timing.sp, benches/model_rows.sp "

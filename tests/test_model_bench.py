@@ -87,49 +87,6 @@ def test_timing_figures_reject_a_missing_strobe():
         model_bench.timing_figures(timing_waves(drop_strobe=9), VDD)
 
 
-def test_timing_runs_split_and_merge():
-    """Each half runs from its own start; the merged figures equal one run over all codes."""
-    parts = []
-    for codes in model_bench.TIMING_RUNS.values():
-        parts.append(model_bench.timing_figures(timing_waves(codes), VDD, codes))
-    merged = model_bench.merge_timing(parts)
-    whole = model_bench.timing_figures(timing_waves(), VDD)
-    for code in range(model_bench.CODES):
-        assert merged["t_strobe"][code] == pytest.approx(whole["t_strobe"][code], abs=1e-12)
-    assert sorted(model_bench.TIMING_RUNS["high"] + model_bench.TIMING_RUNS["low"]) == sorted(model_bench.TIMING_CODES)
-
-
-def test_merge_timing_takes_the_slower_nsl_in_both_orders():
-    empty = [None] * model_bench.CODES
-    fast = {"t_nsl": 1.0e-9, "t_clear": 0.6e-9, "t_strobe": [1e-10] + empty[1:], "t_done": empty, "e_timing": empty}
-    slow = {"t_nsl": 1.2e-9, "t_clear": 0.4e-9, "t_strobe": empty[:1] + [2e-10] * 15, "t_done": empty, "e_timing": empty}
-    for parts in ([fast, slow], [slow, fast]):
-        merged = model_bench.merge_timing(parts)
-        assert merged["t_nsl"] == 1.2e-9 and merged["t_clear"] == 0.6e-9
-        assert merged["t_strobe"][0] == 1e-10 and merged["t_strobe"][15] == 2e-10
-    with pytest.raises(MeasureError, match="two timing runs"):
-        model_bench.merge_timing([slow, slow])
-
-
-def test_timing_stimulus_codes_at_each_request():
-    """The written PWL sources hold each run's code at its requests, and change it only between codes."""
-    codes = model_bench.TIMING_RUNS["low"]
-    text = model_bench.timing_stimulus(codes)
-    sources = {}
-    for block in text.split("\nv")[1:]:
-        name, body = block.split(" ", 1)
-        values = body.split("pwl(", 1)[1].rstrip(")\n").replace("\n+", " ").replace("{vdd}", "1").split()
-        points = [(float(t.rstrip("n")) * (1e-9 if t.endswith("n") else 1), float(v)) for t, v in zip(values[::2], values[1::2])]
-        sources[name] = points
-    for index, code in enumerate(codes):
-        request = model_bench.TIMING_FIRST + index * model_bench.PERIOD + 1e-9
-        for bit in range(4):
-            points = sources[f"code_in{bit}"]
-            value = np.interp(request, [t for t, _ in points] + [1], [v for _, v in points] + [points[-1][1]])
-            assert value == (code >> bit) & 1
-    assert "timing_stop=130n" in text
-
-
 def test_energy_sign_and_window():
     time = np.arange(0, 10e-9, 1e-12)
     waves = {"time": time, "i(vrail_ctrl)": drawn(time, [(2e-9, 500)])}
