@@ -233,7 +233,7 @@ The first cut of `boundary_wrong_flags` counted `rflag` with the words' flags. I
 
 ## Model bench time
 
-The model bench's timing deck ran its 32 requests in one run at a 15 ps step, about 130 s at tt, and its flag-latch trials waited for the rows deck, so a corner took about 180 s alone and the planted fault of the model's step row took 422 s of CI's fault phase. The deck now runs as two halves side by side, codes 15 to 8 and codes 7 to 0, each from reset, with the flag trials beside the rows deck. At tt the strobe delays are the same to 0.05 ps and the model's latency error is unchanged (0.242 %). A larger time step was tried first: a 60 ps ceiling ran the deck in 53 s but moved the strobe delays by 20 to 132 ps, so the 15 ps step stays. The timing energy of code 8 is now 59 fJ lower at tt, because its window no longer holds the change of all four code bits to code 7 that the single deck made inside it.
+The model bench's timing deck runs its 32 requests in one run at a 15 ps step, about 130 s at tt, beside the rows deck and the flag latch's trials, so a corner takes about 180 s alone and the planted fault of the model's step row took 422 s of CI's fault phase. A split of the timing deck into two halves side by side, with the flag trials beside the rows deck, gave the same strobe delays to 0.05 ps at tt and cut a corner to about 115 s, but it ran four simulations a corner. In CI the five corners of the model bench then ran twenty simulations beside the array and standby benches, and the kernel killed both of those for memory, so the split was taken back. A larger time step was tried as well: a 60 ps ceiling ran the deck in 53 s but moved the strobe delays by 20 to 132 ps, so the 15 ps step stays.
 
 ## Delay-line crossings out of memory
 
