@@ -66,7 +66,7 @@ Times of the core are counted from the rising edge of `req` at half supply, whic
 | Parameter | Min | Typ | Max | Source |
 |---|---|---|---|---|
 | clock period | 8 ns | 8 ns | | |
-| request to valid flags (search latency) | 1.97 ns (ff) | 2.60 ns | 3.70 ns (ss) | extracted, lookup bench |
+| request to valid flags (search latency) | 2.08 ns (ff) | 2.60 ns | 3.93 ns (ss) | extracted, lookup bench |
 | request to flags cleared by `dis`, which ends the previous result | 0.37 ns (ff) | 0.50 ns | 0.77 ns (ss) | schematic, model bench |
 | request to `nsl_en` | 1.09 ns (ff) | 1.41 ns | 2.10 ns (ss) | schematic, model bench |
 | `key` stable after the request | until the flags are valid | | | |
@@ -95,24 +95,27 @@ The corners of the sign-off are tt (1.80 V, 27 C), ss (1.62 V, 0 C, high resista
 
 ## Characteristics
 
-Every figure below comes from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, from the bench named in the last column. Extracted means that the word row and the replica row are simulated from their extracted netlists (capacitance only) with the rest of the core as schematics with junction areas and the wire loads written from the extraction of `array_top`. Schematic means blocks without a drawn row, and model means the real-number model on parameters that the model bench measured at the same corner. Minimum and maximum are over the five corners, with the corner in parentheses, and the typical value is tt. The curves are drawn by `doc/plots.py` from the same run's `spec/values.csv` and run folders (`make plots`).
+The lookup, mismatch and drift figures below come from `signoff sim signoff/towline_cam.toml lookup mismatch` and `make drift` on the replica with static neighbours and 0.40 um bit-15 data devices (the runs that the README names). Every other figure comes from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, from the bench named in the last column, on the replica drawn before, which those benches do not measure apart from the array's energy and standby current. Extracted means that the word row and the replica row are simulated from their extracted netlists (capacitance only) with the rest of the core as schematics with junction areas and the wire loads written from the extraction of `array_top`. Schematic means blocks without a drawn row, and model means the real-number model on parameters that the model bench measured at the same corner. Minimum and maximum are over the five corners, with the corner in parentheses, and the typical value is tt. The curves are drawn by `doc/plots.py` from the same run's `spec/values.csv` and run folders (`make plots`).
 
 | Figure | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
 | wrong match flags and flipped cells | 0 | 0 | 0 | 0 | extracted | lookup |
-| search latency, request to valid flags | 1.97 ns (ff) | 2.60 ns | 3.70 ns (ss) | 6.0 ns | extracted | lookup |
-| strobe margin after calibration | 253 ps (fs) | 358 ps | 414 ps (sf) | 150 to 800 ps | extracted | lookup |
-| strobe margin at code 8 | 369 ps (ff) | 503 ps | 723 ps (ss) | | extracted | lookup |
-| largest code read too early, R | 3 (ss, fs) | 4 | 4 | 1 to 12 | extracted | lookup |
-| calibrated code | 6 (ss, fs) | 7 | 7 | | extracted | lookup |
-| replica lag behind the slowest single miss | 98 ps (sf) | 131 ps | 298 ps (fs) | at least 30 ps | extracted | lookup |
+| search latency, request to valid flags | 2.08 ns (ff) | 2.60 ns | 3.93 ns (ss) | 6.0 ns | extracted | lookup |
+| strobe margin after calibration | 354 ps (tt) | 354 ps | 513 ps (ss) | 150 to 800 ps | extracted | lookup |
+| strobe margin at code 8 | 365 ps (ff) | 500 ps | 717 ps (ss) | | extracted | lookup |
+| largest code read too early, R | 4 | 4 | 5 (ff) | 1 to 12 | extracted | lookup |
+| calibrated code | 7 | 7 | 8 (ff) | | extracted | lookup |
+| replica lag behind the slowest single miss | 134 ps (sf) | 184 ps | 378 ps (fs) | at least 30 ps | extracted | lookup |
+| replica lag at 0.8 vdd | 50 ps (sf) | 73 ps | 146 ps (fs) | | extracted | lookup |
+| wrong flags of the bit-15 misses at code R + 1 | 0 | 0 | 0 | 0 | extracted | lookup |
 | calibration searches | 9 | 9 | 9 | | extracted | lookup |
 | mismatch, ss, 1.62 V, 85 C, ten samples: wrong flags | 0 | | 0 | 0 | extracted | mismatch |
-| mismatch: strobe margin | 181 ps | | 577 ps | | extracted | mismatch |
-| mismatch: replica lag | 197 ps | | 450 ps | at least 1 ps | extracted | mismatch |
+| mismatch: strobe margin | 310 ps | | 568 ps | | extracted | mismatch |
+| mismatch: wrong flags at code R + 1 | 0 | | 0 | 0 | extracted | mismatch |
+| mismatch: replica lag | 211 ps | | 428 ps | at least 1 ps | extracted | mismatch |
 | mismatch: latency | 3.70 ns | | 4.01 ns | | extracted | mismatch |
-| margin after a supply fall, 1.98 to 1.62 V | 376 ps (ff) | | | at least 150 ps, at ff | extracted | drift_down |
-| margin after a supply rise, 1.62 to 1.98 V | 260 ps (ff) | | | at least 150 ps, at ff | extracted | drift_up |
+| margin after a supply fall, 1.98 to 1.62 V | 428 ps (tt) | 428 ps | 579 ps (sf) | at least 150 ps, at ff | extracted | drift_down |
+| margin after a supply rise, 1.62 to 1.98 V | 257 ps (ff) | 299 ps | 353 ps (ss) | at least 150 ps, at ff | extracted | drift_up |
 | energy per random search, tt | | 4.92 pJ | 5.52 pJ (costliest of sixteen) | 5.0 pJ | extracted | array |
 | energy per random search, model | 3.70 pJ (sf) | 4.78 pJ | 6.11 pJ (ff) | | model | model |
 | match-line energy against every line precharged | 18.5 % | 18.5 % | 18.5 % | 25 % (stretch) | model | model |
