@@ -95,7 +95,7 @@ The corners of the sign-off are tt (1.80 V, 27 C), ss (1.62 V, 0 C, high resista
 
 ## Characteristics
 
-The lookup, mismatch and drift figures below come from `signoff sim signoff/towline_cam.toml lookup mismatch` and `make drift` on the replica with static neighbours and 0.40 um bit-15 data devices (the runs that the README names). Every other figure comes from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, from the bench named in the last column, on the replica drawn before, which those benches do not measure apart from the array's energy and standby current. Extracted means that the word row and the replica row are simulated from their extracted netlists (capacitance only) with the rest of the core as schematics with junction areas and the wire loads written from the extraction of `array_top`. Schematic means blocks without a drawn row, and model means the real-number model on parameters that the model bench measured at the same corner. Minimum and maximum are over the five corners, with the corner in parentheses, and the typical value is tt. The curves are drawn by `doc/plots.py` from the same run's `spec/values.csv` and run folders (`make plots`).
+The lookup, mismatch and drift figures below come from `signoff sim signoff/towline_cam.toml lookup mismatch` and `make drift` on the replica with static neighbours and 0.40 um bit-15 data devices (the runs that the README names). Every other figure comes from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, from the bench named in the last column, on the replica as it was drawn before. Extracted means that the word row and the replica row are simulated from their extracted netlists (capacitance only) with the rest of the core as schematics with junction areas and the wire loads written from the extraction of `array_top`. Schematic means blocks without a drawn row, and model means the real-number model on parameters that the model bench measured at the same corner. Minimum and maximum are over the five corners, with the corner in parentheses, and the typical value is tt. The curves are drawn by `doc/plots.py` from the same run's `spec/values.csv` and run folders (`make plots`).
 
 | Figure | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
