@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(foreach bench,lookup mismatch array standby drift,benches/$(bench)_stimulus.sp)
 TEMPERATURE_CORNER ?= ss
 
-.PHONY: all logic logic-bench stimulus gds loads picture lookup array standby mismatch mismatch-long model blocks drift drift-temperature crossings crossings-macro crossings-delay-line flow plots deps test clean
+.PHONY: all logic logic-bench logic-cells stimulus gds loads picture lookup array standby mismatch mismatch-long model blocks drift drift-temperature crossings crossings-macro crossings-delay-line flow plots deps test clean
 
-all: logic stimulus gds loads
+all: logic stimulus gds loads logic-cells
 
 logic: build/cam_ctrl.vvp build/cam_ctrl_boundary.vvp
 
@@ -21,6 +21,14 @@ build/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 build/cam_ctrl_boundary.vvp: benches/cam_ctrl_boundary.sv rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s cam_ctrl_boundary_cosim -o $@ benches/cam_ctrl_boundary.sv rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+
+# the routed cam_ctrl as kit cells with its extracted wire, for the full-array bench: the stock flow
+# into build/flow, then the netlist; signoff compares it with the committed benches/cam_ctrl_cells.sp
+logic-cells: build/cam_ctrl_cells.sp
+
+build/cam_ctrl_cells.sp: rtl/cam_ctrl.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.py flow/netlist.py
+	$(PYTHON) flow/run.py
+	$(PYTHON) flow/netlist.py build/flow/results/sky130hd/cam_ctrl/base $@
 
 # the logic bench as signoff runs it, in build/logic
 logic-bench:

@@ -12,6 +12,9 @@ SETTLE = 50e-12
 
 # block groups of the core, each on its own supply source vrail_NAME in the deck
 RAILS = ("array", "esl", "nsl", "write", "ctrl", "timing", "flag")
+# the routed cam_ctrl, on its own source in the full-array deck, and the user's buffer on its clk pin
+LOGIC_RAIL = "logic"
+CLOCK_RAIL = "clock"
 MATCH_LINES = tuple(f"xcore.ml{word}" for word in range(program.WORDS)) + ("xcore.rml",)
 
 
@@ -64,21 +67,28 @@ def rail_charge(waves, rail, begin, end):
     return -integral(waves["time"], signal(waves, f"vrail_{rail}#branch"), begin, end)
 
 
-def search_energy(waves, vdd, item):
-    """Energy drawn from each block group's supply over the search's clock cycle."""
+def search_energy(waves, vdd, item, rails):
+    """Energy drawn from each supply over the search's clock cycle."""
     start = program.edge_time(item["cycle"])
-    return {rail: rail_charge(waves, rail, start, start + program.PERIOD) * vdd for rail in RAILS}
+    return {rail: rail_charge(waves, rail, start, start + program.PERIOD) * vdd for rail in rails}
 
 
 def energy_figures(energies):
-    """Mean energy of each block group over the searches, their sum, and the largest search, in pJ."""
+    """Mean energy of each supply over the searches, in pJ, with the core's sum and the macro's.
+
+    The core is the block groups of cam_core, and the macro adds the logic's rail. The user's clock
+    buffer, which charges the clk pin, is printed apart and counted in neither.
+    """
     if not energies:
         raise MeasureError("no random search")
     figures = {}
-    for rail in RAILS:
+    for rail in RAILS + (LOGIC_RAIL, CLOCK_RAIL):
         figures[f"energy_{rail}_pj"] = sum(energy[rail] for energy in energies) / len(energies) * 1e12
+    macro = RAILS + (LOGIC_RAIL,)
     figures["energy_pj"] = sum(figures[f"energy_{rail}_pj"] for rail in RAILS)
+    figures["energy_macro_pj"] = sum(figures[f"energy_{rail}_pj"] for rail in macro)
     figures["energy_max_pj"] = max(sum(energy[rail] for rail in RAILS) for energy in energies) * 1e12
+    figures["energy_macro_max_pj"] = max(sum(energy[rail] for rail in macro) for energy in energies) * 1e12
     return figures
 
 
@@ -123,7 +133,7 @@ def measure(name, waves, vdd):
         flipped = flipped_cells(waves, vdd, stored, notes)
         figures["flipped_cells"] = flipped
         figures["wrong_flags"] = wrong + flipped
-        figures.update(energy_figures([search_energy(waves, vdd, item) for item in placed
+        figures.update(energy_figures([search_energy(waves, vdd, item, RAILS + (LOGIC_RAIL, CLOCK_RAIL)) for item in placed
                                        if item["kind"] == "search" and item["label"].startswith("random")]))
     else:
         figures["wrong_flags"] = wrong

@@ -7,6 +7,7 @@ from lookup_post import replica_code, replica_lag, strobe_margin
 from waveform import MeasureError
 
 VDD = 1.8
+MACRO_RAILS = array_post.RAILS + (array_post.LOGIC_RAIL, array_post.CLOCK_RAIL)
 
 
 def edge(time, at, width=50e-12, rise=True):
@@ -37,10 +38,10 @@ def test_no_crossing_gives_no_margin():
 
 
 def waves_with_rails(currents, time=None):
-    """Branch currents of the seven block-group sources, zero where a rail is not given."""
+    """Branch currents of the seven block-group sources, the logic's and the clock buffer's, zero where not given."""
     time = np.linspace(0, 40e-9, 40001) if time is None else time
     waves = {"time": time}
-    for rail in array_post.RAILS:
+    for rail in MACRO_RAILS:
         waves[f"vrail_{rail}#branch"] = currents[rail](time) if rail in currents else np.zeros_like(time)
     return waves
 
@@ -54,10 +55,12 @@ def test_search_energy_of_each_block_group():
     item = {"cycle": 1}
     start = program.edge_time(1)
     waves = waves_with_rails({"nsl": window(start, start + 2e-9, -1e-3),
-                              "timing": window(start + 1e-9, start + 2e-9, -0.5e-3)})
-    energy = array_post.search_energy(waves, VDD, item)
+                              "timing": window(start + 1e-9, start + 2e-9, -0.5e-3),
+                              "logic": window(start, start + 0.5e-9, -0.1e-3)})
+    energy = array_post.search_energy(waves, VDD, item, MACRO_RAILS)
     assert energy["nsl"] == pytest.approx(3.6e-12, rel=1e-3)
     assert energy["timing"] == pytest.approx(0.9e-12, rel=1e-3)
+    assert energy["logic"] == pytest.approx(0.09e-12, rel=1e-3)
     assert energy["array"] == pytest.approx(0.0, abs=1e-18)
 
 
@@ -65,31 +68,38 @@ def test_search_energy_keeps_to_its_own_cycle():
     # charge in the next cycle is not this search's
     start = program.edge_time(1)
     waves = waves_with_rails({"ctrl": window(start + program.PERIOD, start + program.PERIOD + 2e-9, -1e-3)})
-    assert array_post.search_energy(waves, VDD, {"cycle": 1})["ctrl"] == pytest.approx(0.0, abs=1e-18)
+    assert array_post.search_energy(waves, VDD, {"cycle": 1}, MACRO_RAILS)["ctrl"] == pytest.approx(0.0, abs=1e-18)
 
 
 def test_search_energy_needs_every_rail():
-    waves = waves_with_rails({})
-    del waves["vrail_flag#branch"]
-    with pytest.raises(MeasureError):
-        array_post.search_energy(waves, VDD, {"cycle": 1})
+    for rail in ("flag", "logic", "clock"):
+        waves = waves_with_rails({})
+        del waves[f"vrail_{rail}#branch"]
+        with pytest.raises(MeasureError):
+            array_post.search_energy(waves, VDD, {"cycle": 1}, MACRO_RAILS)
 
 
-def energies(array, nsl):
-    values = dict.fromkeys(array_post.RAILS, 0.0)
-    values.update(array=array, nsl=nsl)
+def energies(array, nsl, logic=0.0, clock=0.0):
+    values = dict.fromkeys(MACRO_RAILS, 0.0)
+    values.update(array=array, nsl=nsl, logic=logic, clock=clock)
     return values
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_energy_figures_mean_sum_and_largest(order):
-    searches = [energies(1e-12, 2e-12), energies(0.5e-12, 0.5e-12)][::order]
+    searches = [energies(1e-12, 2e-12, 0.1e-12, 0.2e-12), energies(0.5e-12, 0.5e-12, 1.5e-12, 0.4e-12)][::order]
     figures = array_post.energy_figures(searches)
     assert figures["energy_array_pj"] == pytest.approx(0.75)
     assert figures["energy_nsl_pj"] == pytest.approx(1.25)
     assert figures["energy_flag_pj"] == pytest.approx(0.0)
+    assert figures["energy_logic_pj"] == pytest.approx(0.8)
+    assert figures["energy_clock_pj"] == pytest.approx(0.3)
+    # the core leaves the logic out, the macro counts it, and neither counts the user's clock buffer
     assert figures["energy_pj"] == pytest.approx(2.0)
+    assert figures["energy_macro_pj"] == pytest.approx(2.8)
+    # the largest search of the core is the first, of the macro the second
     assert figures["energy_max_pj"] == pytest.approx(3.0)
+    assert figures["energy_macro_max_pj"] == pytest.approx(3.1)
 
 
 def test_energy_figures_need_a_search():
