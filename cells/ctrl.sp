@@ -154,7 +154,7 @@ xhold_mid_p hold_mid_b hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xhold_mid_n hold_mid_b hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; taper to the output stage
 xhold_mid2_p hold_mid_c hold_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; taper to the output stage
 xhold_mid2_n hold_mid_c hold_mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper to the output stage
-xhold_out_p we_hold hold_mid_c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 64 bit-line driver gates, 67 um in all, and 60 um of wire, 0.18 long to cut idle leakage at ff
-xhold_out_n we_hold hold_mid_c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 64 bit-line driver gates, 67 um in all, and 60 um of wire
+xhold_out_p we_hold hold_mid_c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 48 bit-line driver gates, 54 um in all, and 60 um of wire, 0.18 long to cut idle leakage at ff
+xhold_out_n we_hold hold_mid_c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 48 bit-line driver gates, 54 um in all, and 60 um of wire
 
 .ends ctrl

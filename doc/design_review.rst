@@ -222,3 +222,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - minor
      - A recorded run of forty samples at ss, 1.62 V, 85 C with a seed that CI does not use prints the least, mean and sigma of the margin and both lags, the spread of R and the margin's mean less three sigma (``benches/mismatch_stats.py``).
      - ``make mismatch-long`` (README), ``tests/test_mismatch_stats.py``.
+   * - 43
+     - The energy row left out ``cam_ctrl``, whose routed cells clocked 23 registers every cycle (macro 6.29 pJ).
+     - serious
+     - A clock gate on the registers, and bit-line drivers that take the key only during writes.
+     - ``energy_macro``, array bench.

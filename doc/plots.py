@@ -113,13 +113,13 @@ def margins(run, out):
 def energy(run, out):
     folder = run / "spec" / "array" / "tt"
     found = figures(folder / "post.log")
-    groups = ["array", "esl", "nsl", "write", "ctrl", "timing", "flag"]
+    groups = ["array", "esl", "nsl", "write", "ctrl", "timing", "flag", "logic"]
     parts = [need(found, f"energy_{group}_pj", folder) for group in groups]
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.bar(groups, parts, color="tab:green")
+    axis.bar(groups, parts, color=["tab:green"] * 7 + ["tab:purple"])
     axis.set_ylabel("pJ per search")
-    axis.set_title(f"energy per random search at tt, {need(found, 'energy_pj', folder):.2f} pJ in all "
-                   "(array, extracted rows)", fontsize=9)
+    axis.set_title(f"energy per random search at tt, macro {need(found, 'energy_macro_pj', folder):.2f} pJ "
+                   "(array bench)", fontsize=9)
     save(figure, out, "energy.png")
 
 

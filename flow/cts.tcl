@@ -1,7 +1,8 @@
 # and gate of req on the clock root
-# the tree gives the and gate two buffers of its own at the depth of the registers, which delays
-# req and every budget that counts from it. its clock pin moves to the root net, and the buffers
-# that fed only that pin are removed.
+# a tree on the root would give the and gate buffers of its own at the depth of the registers,
+# which delays req and every budget that counts from it. its clock pin moves to the root net, and
+# buffers that fed only that pin are removed. with the tree on the gated register clock alone, the
+# pin is on the root net already.
 set req_gate [get_cells -filter "ref_name =~ sky130_fd_sc_hd__and3*" [get_fanin -to [get_ports req] -flat -only_cells]]
 set clock_terms {}
 foreach pin [get_pins -of_objects $req_gate -filter "direction == input"] {

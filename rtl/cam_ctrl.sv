@@ -35,8 +35,18 @@ module cam_ctrl (
   logic       enable;
   logic       gate;
 
+  logic       regs_enable;
+  logic       regs_clk;
+
+  // register clock gate
+  // After calibration the registers change only in the two clocks of a write, so their clock
+  // stops in every other cycle. Each register holds its value in a cycle that the gate blocks.
+  assign regs_enable = ~core_rst_n | ~calibrated | write | write_first;
+
+  OPENROAD_CLKGATE regs_gate (.CK(clk), .E(regs_enable), .GCK(regs_clk));
+
   // reset release
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge regs_clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
@@ -52,7 +62,7 @@ module cam_ctrl (
   assign margin_code = {1'b0, best_next} + 5'd3;
 
   // calibration and ready
-  always_ff @(posedge clk or negedge core_rst_n)
+  always_ff @(posedge regs_clk or negedge core_rst_n)
     if (!core_rst_n) begin
       calibrated  <= 1'b0;
       probing     <= 1'b0;
@@ -96,11 +106,11 @@ module cam_ctrl (
   // write sequencing
   assign accept = calibrated & ~write_first;
 
-  always_ff @(posedge clk or negedge core_rst_n)
+  always_ff @(posedge regs_clk or negedge core_rst_n)
     if (!core_rst_n) write_first <= 1'b0;
     else             write_first <= accept & write;
 
-  always_ff @(negedge clk or negedge core_rst_n)
+  always_ff @(negedge regs_clk or negedge core_rst_n)
     if (!core_rst_n) we <= 1'b0;
     else             we <= write_first;
 
@@ -116,3 +126,24 @@ module cam_ctrl (
   assign req = clk & gate & ~rst;
 
 endmodule
+
+`ifndef SYNTHESIS
+
+// The stock flow maps its generic clock gate onto the kit's gated-clock latch. This is its
+// behaviour for simulation.
+module OPENROAD_CLKGATE (
+  input  logic CK,
+  input  logic E,
+  output logic GCK
+);
+
+  logic enable;
+
+  always_latch
+    if (!CK) enable <= E;
+
+  assign GCK = CK & enable;
+
+endmodule
+
+`endif

@@ -35,7 +35,7 @@ The replica row copies word 15's slowest case, a bit-15 miss straight after an e
 
 The word row and the replica row are drawn (`layout/word_row.py`), and every bench that holds them simulates their netlists as extracted by Magic (capacitance only), while the rest of the macro is simulated from its schematics with junction areas and estimated wire loads. In the lookup, mismatch and drift benches the fifteen other words are lumped loads, and the lines that reach every row carry their wire, all written by `benches/loads.py` from the extraction of `array_top` into `benches/array_loads.sp`. The lookup figures come from `signoff sim signoff/towline_cam.toml lookup --corner CORNER`, one run a corner, the others from the bench and corner named in each table. The whole `signoff run` of each configuration gives the same figures in `build/signoff/NAME/report.json`. The model's figures come from the model bench (`signoff sim signoff/towline_cam.toml model --corner CORNER`), whose parameters are measured on block decks at the same corner.
 
-The figures below come from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, which gave SIGNOFF PASS on both configurations, except the lookup rows (latency, strobe margin, replica lag, R), which come from the lookup runs of the redrawn and trimmed replica in the next table.
+The figures below come from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, which gave SIGNOFF PASS on both configurations, except the lookup rows (latency, strobe margin, replica lag, R), which come from the lookup runs of the redrawn and trimmed replica in the next table, and the energy, standby and flow rows, which come from `signoff sim signoff/towline_cam.toml array --corner tt`, `signoff sim signoff/towline_cam.toml standby --corner tt,ff` and `make flow` on the present circuit.
 
 | Row | Limit | tt | Model, tt | Bench |
 |---|---|---|---|---|
@@ -48,14 +48,15 @@ The figures below come from `signoff run signoff/towline_cam.toml` in the clean-
 | replica_code, R (project row) | 1 to 12 | 4 | 4 | lookup, extracted rows; model |
 | row_reads, drawn word row alone | 0 | 0 | | row, extracted row |
 | array_typical, wrong flags and flipped cells | 0 | 0 | | array, extracted rows |
-| energy per random search | 5.0 pJ | 4.92 pJ | 4.78 pJ | array, extracted rows; model |
-| standby current, 27 C | 0.5 uA | 0.024 uA | 0.011 uA, from block idle currents | standby, extracted rows; model |
-| standby current, ff, 85 C (stretch) | 2.0 uA | 1.63 uA | | standby, extracted rows |
+| energy per random search, `cam_core` | 5.0 pJ | 4.90 pJ | 4.78 pJ, from the 94534a7 run | array, extracted rows; model |
+| energy_macro, energy per random search of the macro, `cam_core` and the routed `cam_ctrl` on transistors (project row) | 5.0 pJ | 4.96 pJ | | array, extracted rows |
+| standby current, 27 C, `cam_core` | 0.5 uA | 0.023 uA | 0.011 uA, from block idle currents, from the 94534a7 run | standby, extracted rows; model |
+| standby current, ff, 85 C, `cam_core` (stretch) | 2.0 uA | 1.64 uA | | standby, extracted rows |
 | model_latency, model against transistors | 15 % | | 0.24 % | model |
 | ml_energy, match-line energy against every line precharged (stretch) | 25 % | | 18.5 % | model |
 | model_step_min, model_step_max (project rows) | 100 to 230 ps | | 137.2 to 149.8 ps | model, schematic timing blocks |
 | logic_bench, logic_reset | 0 | | 0 failures, 0 unknown outputs | logic |
-| flow_routed and the four slacks | 0 violations, slack at least 0 | | 0, 0.483, 0.398, 1.005, 0.158 ns | flow |
+| flow_routed and the four slacks | 0 violations, slack at least 0 | | 0, 0.000, 0.434, 0.678, 0.171 ns | flow |
 
 Lookup bench at every corner, with the word row and the replica row extracted, from `signoff sim signoff/towline_cam.toml lookup mismatch` on the replica with 0.40 um bit-15 data devices (the loads of that run were written before the trim and differ by 0.01 fF on `sl15` and `slb15`). The replica lag is measured from the slowest bit-15 single miss of word 15 to the replica's crossing in calibration, at half supply and at 80 % of the supply (the trip column). The boundary columns come from the two bit-15 misses after a hit that every run repeats at code R + 1, the first code at which the replica reads a miss. The boundary margin is the strobe of code R + 1 less word 15's half-supply crossing, so a negative one means that the latch read the miss above half supply.
 
@@ -132,35 +133,37 @@ From `signoff run signoff/word_row.toml` on the present circuit (extracted row, 
 
 ### Energy by block group
 
-Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source. Energy per random search at tt, the mean of sixteen random searches, from `signoff sim signoff/towline_cam.toml array --corner tt` with all sixteen word rows and the replica row extracted and every wire load written from the extraction of `array_top`. The first column is the circuit before the energy cuts on the same loads (commit 8b4470f), and the floor is the charge that each group's loads must move in one search (see the design notes).
+The macro is `cam_core` and `cam_ctrl`. Each block group has its own supply pin on `cam_core`, and the full-array bench feeds each from its own source and the logic from a seventh. The logic in that bench is the stock flow's routed `cam_ctrl` as the kit's SPICE cells of `sky130_fd_sc_hd` on transistors, with the extracted wire of each net (`benches/cam_ctrl_cells.sp`, written by `flow/netlist.py` from the flow's `6_final.v` and `6_final.spef`), clocked and searching as the macro runs, with its outputs on the core's inputs. Energy per random search at tt, the mean of sixteen random searches, from `signoff sim signoff/towline_cam.toml array --corner tt` on the present circuit, with all sixteen word rows and the replica row extracted and every wire load written from the extraction of `array_top`. The first column is the circuit before the energy cuts on the same loads (commit 8b4470f, its logic not on transistors), and the floor is the charge that each group's loads must move in one search (see the design notes).
 
 | Group | Supply | Before the cuts | Present circuit | Share | Floor |
 |---|---|---|---|---|---|
-| cells, energizers and match lines | vdd_array | 0.55 pJ | 0.54 pJ | 11.1 % | 0.30 pJ |
-| energizer search lines and XOR outputs | vdd_esl | 0.61 pJ | 0.61 pJ | 12.4 % | 0.48 pJ |
-| NOR search lines | vdd_nsl | 1.73 pJ | 1.59 pJ | 32.4 % | 1.25 pJ |
-| bit and word lines | vdd_write | 0.05 pJ | 0.05 pJ | 1.0 % | 0.0 pJ |
-| ctrl: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.58 pJ | 1.37 pJ | 27.9 % | 0.81 pJ |
-| delay line, bias and strobe driver | vdd_timing | 1.60 pJ | 0.74 pJ | 15.1 % | 0.36 pJ |
+| cells, energizers and match lines | vdd_array | 0.55 pJ | 0.57 pJ | 11.5 % | 0.30 pJ |
+| energizer search lines and XOR outputs | vdd_esl | 0.61 pJ | 0.61 pJ | 12.3 % | 0.48 pJ |
+| NOR search lines | vdd_nsl | 1.73 pJ | 1.60 pJ | 32.3 % | 1.25 pJ |
+| bit and word lines | vdd_write | 0.05 pJ | 0.001 pJ | 0.0 % | 0.0 pJ |
+| ctrl: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.58 pJ | 1.37 pJ | 27.6 % | 0.81 pJ |
+| delay line, bias and strobe driver | vdd_timing | 1.60 pJ | 0.74 pJ | 15.0 % | 0.36 pJ |
 | flag latches | vdd_flag | 0.10 pJ | 0.005 pJ | 0.1 % | 0.0 pJ |
-| total | | 6.22 pJ | 4.92 pJ | | 3.20 pJ |
+| `cam_core` | | 6.22 pJ | 4.90 pJ | 98.9 % | 3.20 pJ |
+| `cam_ctrl`, routed, on transistors | its own rail | | 0.055 pJ | 1.1 % | |
+| macro | | | 4.96 pJ | | |
 
-The energy row (5.0 pJ) is met with 4.92 pJ, above the plan's 4.5 pJ target. The most expensive search of the sixteen took 5.52 pJ. The footer clamp of the delay line added about 9 fJ a search to the timing rail. The cuts took fixed charge out of `ctrl` (less gate on `nsl_en`, no match-line discharge on `dis`, output stages sized to their drawn loads) and out of the timing rail, whose line now stops at the selected tap and whose bias draws no standing current. The NOR search lines are the largest group, and the charge drawn as they rise is about their floor.
+The macro's row (`energy_macro`, 5.0 pJ) is met with 4.96 pJ and the core's (`energy`) with 4.90 pJ, above the plan's 4.5 pJ target. The most expensive search of the sixteen took 5.63 pJ. The user's buffer on the `clk` pin drew another 0.071 pJ a search, which neither figure counts. In a search after calibration `cam_ctrl` clocks none of its registers, so its 55 fJ go to the clock gate, the request latch and the AND gate that raises `req` and charges the core's `req` input. The cuts took fixed charge out of `ctrl` (less gate on `nsl_en`, no match-line discharge on `dis`, output stages sized to their drawn loads) and out of the timing rail, whose line stops at the selected tap and whose bias draws no standing current. The bit-line drivers take `key` only through a gate that `we_hold` holds shut between writes, so the write rail draws next to nothing in a search. The NOR search lines are the largest group, and the charge drawn as they rise is about their floor.
 
 ### Standby by block group
 
-Clock stopped, data held, from `signoff sim signoff/towline_cam.toml standby --corner tt,ff` (rows extracted). Every match line stays within 0.3 mV of ground over the clock stop at both corners.
+Clock stopped, data held, from `signoff sim signoff/towline_cam.toml standby --corner tt,ff` on the present circuit (rows extracted). The standby bench holds `cam_core` with the logic in d_cosim, so these figures leave out the leakage of `cam_ctrl`'s cells. Every match line stays within 0.3 mV of ground over the clock stop at both corners.
 
 | Supply | tt, 1.80 V, 27 C | ff, 1.98 V, 85 C |
 |---|---|---|
 | vdd_array | 0.0093 uA | 0.681 uA |
 | vdd_esl | 0.0011 uA | 0.190 uA |
 | vdd_nsl | 0.0031 uA | 0.051 uA |
-| vdd_write | 0.0029 uA | 0.042 uA |
-| vdd_ctrl | 0.0049 uA | 0.444 uA |
-| vdd_timing | 0.0022 uA | 0.154 uA |
+| vdd_write | 0.0028 uA | 0.057 uA |
+| vdd_ctrl | 0.0037 uA | 0.444 uA |
+| vdd_timing | 0.0021 uA | 0.152 uA |
 | vdd_flag | 0.0005 uA | 0.066 uA |
-| total | 0.024 uA | 1.63 uA |
+| total | 0.023 uA | 1.64 uA |
 
 The array rail at ff rose from 0.49 uA on the earlier schematic to 0.68 uA on the extracted rows of the present circuit, which also has the second precharge finger and the wider data devices. The share of each change was not run apart.
 
@@ -204,17 +207,21 @@ The logic bench runs `cam_ctrl` with the real-number model in Icarus (`benches/l
 
 ### Calibration logic through the stock flow
 
-`cam_ctrl` is placed and routed by the stock OpenROAD flow (ORFS, platform sky130hd) from `flow/config.mk` and `flow/constraint.sdc`, with `clk` at 125 MHz. `flow/run.py` runs the flow to the routed design, then times `6_final.odb` with its extracted parasitics in one OpenROAD session a corner, each with that corner's Liberty alone and a 5 % derate (late 1.05, early 0.95). The flow repairs both corners with a hold margin of 0.1 ns, and a hook after the clock tree (`flow/cts.tcl`) repairs timing and moves the clock pin of the gate that makes `req` onto the root of the tree. The `flow` bench of `signoff/towline_cam.toml` runs the same script (`make flow`, about 80 s on two threads).
+`cam_ctrl` is placed and routed by the stock OpenROAD flow (ORFS, platform sky130hd) from `flow/config.mk` and `flow/constraint.sdc`, with `clk` at 125 MHz. `flow/run.py` runs the flow to the routed design, then times `6_final.odb` with its extracted parasitics in one OpenROAD session a corner, each with that corner's Liberty alone and a 5 % derate (late 1.05, early 0.95). The flow repairs both corners with a hold margin of 0.1 ns, and a hook after the clock tree (`flow/cts.tcl`) repairs timing with the port budgets taken from the built tree. The `flow` bench of `signoff/towline_cam.toml` runs the same script (`make flow`, about 80 s on two threads).
+
+The registers of `cam_ctrl` sit behind one clock gate, the flow's generic `OPENROAD_CLKGATE`, which the platform maps onto `sky130_fd_sc_hd__dlclkp_1`. Its enable is high during reset release and calibration and in the two clocks of a write, so after calibration no register is clocked in a search or an idle cycle. The clock tree is built on the gated register clock alone (three `clkbuf_4`), without latency balancing or dummy loads, so the root of `clk` drives three pins: the clock gate, the request latch and the AND gate that makes `req`. Only the inputs carry port buffers, and the outputs drive the core directly.
 
 | Figure | Limit | Value |
 |---|---|---|
 | routing violations, detailed route of the final design | 0 | 0 |
-| setup slack, ss_100C_1v60 | at least 0 | 0.483 ns |
-| hold slack, ss_100C_1v60 | at least 0 | 0.398 ns |
-| setup slack, ff_n40C_1v95 | at least 0 | 1.005 ns |
-| hold slack, ff_n40C_1v95 | at least 0 | 0.158 ns |
+| setup slack, ss_100C_1v60 | at least 0 | 0.000 ns |
+| hold slack, ss_100C_1v60 | at least 0 | 0.434 ns |
+| setup slack, ff_n40C_1v95 | at least 0 | 0.678 ns |
+| hold slack, ff_n40C_1v95 | at least 0 | 0.171 ns |
 
-The routed block holds 220 cells, 54 of them tap cells, with 1424 um2 of cell area in a core of 69.0 by 68.0 um. The slow Liberty is the kit's ss_100C_1v60, and the colder ss_n40C_1v60, about 20 % slower, was not timed. Both corners use the flow's nominal extraction.
+The setup slack at the slow corner is that of the request latch, which is transparent while `clk` is low and takes 0.52 ns of that phase for the path from the `write` input, whose input delay counts from the mean clock arrival at the registers, 0.98 ns after `clk` behind the clock gate and its tree. OpenSTA reports a latch that borrows as zero slack. The check that closes the path, `gate` settled 0.1 ns before `clk` rises at the AND gate, has 1.56 ns, and the next worst setup path, to `first_early`, 0.65 ns.
+
+The routed block holds 209 cells, 54 of them tap cells, with 1325 um2 of cell area in a core of 69.0 by 68.0 um. The slow Liberty is the kit's ss_100C_1v60, and the colder ss_n40C_1v60, about 20 % slower, was not timed. Both corners use the flow's nominal extraction.
 
 `req` is `clk` gated in one AND gate by the latch output `gate` and by the reset, so it is a clock. The SDC declares it a combinational generated clock on the `req` port, and the ports on the core's side count from it. OpenSTA infers no gating check for a gate that drives only a port, so the gate leg is checked by a data check against the AND gate's clock pin: `gate` must settle 0.1 ns before `clk` rises and may move only 0.1 ns after it falls. The reset leg needs no such check, because the synchroniser releases the reset while `gate` is low.
 
@@ -258,11 +265,11 @@ make test       # installs the Python packages, runs the pytest tests and signof
 
 `signoff` is the sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The bench decks select the KLU solver, which ran the first 60 ns of the lookup bench in about half the CPU time of the default solver in the stock ngspice build, and the configuration sets `patience = 4` on the bench time-outs.
+The bench decks select the KLU solver, which ran the first 60 ns of the lookup bench in about half the CPU time of the default solver in the stock ngspice build, and the configuration sets `patience = 4` on the bench time-outs. ngspice lowers trtol to 1 in a deck with an XSPICE device, and the full-array deck, whose logic runs on transistors, sets it to 1 itself, since at the default of 7 its strobe came 0.27 ns late (design notes).
 
 `make array`, `make standby`, `make mismatch` and `make model` run the other benches at tt, `make logic-bench` runs the logic bench and the reset test, `make flow` runs the stock flow on `cam_ctrl`, and `make blocks` runs the delay-line block bench (all codes, with the bias and strobe driver). `make plots` draws the datasheet's curves into `doc/` from the run folder of the last `signoff run` of `signoff/towline_cam.toml`, with matplotlib. `make drift` runs the two supply-drift decks at every corner, `make drift-temperature TEMPERATURE_CORNER=ss` the temperature drift (four runs, about 20 minutes, summary in `build/drift_temperature/summary.log`), `make crossings` the benches at the crossings of the ranges (results in `doc/crossings.md`, in two halves, `make crossings-macro` and `make crossings-delay-line`, whose runs hold up to 8 GB each), and `make mismatch-long` forty mismatch samples with a seed of their own (summary in `build/mismatch_long.summary`). These run outside CI. The stimulus files `benches/*_stimulus.sp` are generated by `benches/program.py` (`make stimulus`) and committed.
 
-`make gds` draws the word row, the replica row and their three cells into `build/gds/` (also part of `make all`), and `make picture` renders `doc/word_row.png` from the drawn row with `layout/render.py`. `make loads` extracts `array_top` (`signoff extract signoff/word_row.toml array_top`) and writes `build/array_loads.sp` from it with `benches/loads.py`, and the committed `benches/array_loads.sp` is a copy of that file, which the `rebuilt` check of `signoff/word_row.toml` compares with the fresh one. `make test` runs `signoff run` on `signoff/towline_cam.toml` and `signoff/word_row.toml` side by side.
+`make gds` draws the word row, the replica row and their three cells into `build/gds/` (also part of `make all`), and `make picture` renders `doc/word_row.png` from the drawn row with `layout/render.py`. `make loads` extracts `array_top` (`signoff extract signoff/word_row.toml array_top`) and writes `build/array_loads.sp` from it with `benches/loads.py`, and the committed `benches/array_loads.sp` is a copy of that file, which the `rebuilt` check of `signoff/word_row.toml` compares with the fresh one. `make logic-cells` (also part of `make all`, about 80 s) runs the stock flow on `cam_ctrl` into `build/flow` and writes `build/cam_ctrl_cells.sp` from the routed netlist and its SPEF with `flow/netlist.py`, and the committed `benches/cam_ctrl_cells.sp`, which the full-array bench simulates, is a copy of that file that the `rebuilt` check of `signoff/towline_cam.toml` compares with the fresh one. `make test` runs `signoff run` on `signoff/towline_cam.toml` and `signoff/word_row.toml` side by side.
 
 `make test` also runs the Icarus test of the `ready` handshake (`tests/test_ready.py`), which presents searches and writes only while `ready` is high, with three seeds, and checks that every presented request runs and none presented while `ready` is low does.
 
@@ -274,7 +281,7 @@ The bench decks select the KLU solver, which ran the first 60 ns of the lookup b
 | layout | the drawing script of the word row and replica row, and the script that renders its picture |
 | rtl | `cam_ctrl` and its d_cosim wrapper |
 | model | the real-number model of `cam_core` and its Icarus testbench |
-| flow | the stock OpenROAD flow's configuration, constraints, hook and script for `cam_ctrl` |
+| flow | the stock OpenROAD flow's configuration, constraints, hook and script for `cam_ctrl`, and the writer of its routed netlist as kit cells |
 | benches | ngspice decks, the programs of the benches and the post scripts that measure the waveforms |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | doc | the datasheet and its curves (`doc/plots.py`), design review, design notes, the crossings of the ranges and the picture of the drawn row |

@@ -61,7 +61,7 @@ A write takes two clocks. `key` and `wsel` change at the first rising edge and a
 
 ### Timing
 
-Times of the core are counted from the rising edge of `req` at half supply, which follows the rising edge of `clk` through one AND gate of `cam_ctrl` and a buffer (0.70 ns at the slow Liberty corner of the routed logic).
+Times of the core are counted from the rising edge of `req` at half supply, which follows the rising edge of `clk` through one AND gate of `cam_ctrl` (0.48 ns at the slow Liberty corner of the routed logic).
 
 | Parameter | Min | Typ | Max | Source |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The corners of the sign-off are tt (1.80 V, 27 C), ss (1.62 V, 0 C, high resista
 
 ## Characteristics
 
-The lookup, mismatch and drift figures below come from `signoff sim signoff/towline_cam.toml lookup mismatch` and `make drift` on the replica with static neighbours and 0.40 um bit-15 data devices (the runs that the README names). Every other figure comes from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, from the bench named in the last column, on the replica as it was drawn before. Extracted means that the word row and the replica row are simulated from their extracted netlists (capacitance only) with the rest of the core as schematics with junction areas and the wire loads written from the extraction of `array_top`. Schematic means blocks without a drawn row, and model means the real-number model on parameters that the model bench measured at the same corner. Minimum and maximum are over the five corners, with the corner in parentheses, and the typical value is tt. The curves are drawn by `doc/plots.py` from the same run's `spec/values.csv` and run folders (`make plots`).
+The lookup, mismatch and drift figures below come from `signoff sim signoff/towline_cam.toml lookup mismatch` and `make drift` on the replica with static neighbours and 0.40 um bit-15 data devices (the runs that the README names). The energy, standby and flow figures come from `signoff sim signoff/towline_cam.toml array --corner tt`, `signoff sim signoff/towline_cam.toml standby --corner tt,ff` and `make flow` on the present circuit. Every other figure comes from `signoff run signoff/towline_cam.toml` in the clean-clone `.ci/run` of commit 94534a7, from the bench named in the last column, on the replica as it was drawn before. Extracted means that the word row and the replica row are simulated from their extracted netlists (capacitance only) with the rest of the core as schematics with junction areas and the wire loads written from the extraction of `array_top`. Schematic means blocks without a drawn row, and model means the real-number model on parameters that the model bench measured at the same corner. Minimum and maximum are over the five corners, with the corner in parentheses, and the typical value is tt. The curves are drawn by `doc/plots.py` from the same run's `spec/values.csv` and run folders (`make plots`).
 
 | Figure | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -116,16 +116,17 @@ The lookup, mismatch and drift figures below come from `signoff sim signoff/towl
 | mismatch: latency | 3.70 ns | | 4.01 ns | | extracted | mismatch |
 | margin after a supply fall, 1.98 to 1.62 V | 428 ps (tt) | 428 ps | 579 ps (sf) | at least 150 ps, at ff | extracted | drift_down |
 | margin after a supply rise, 1.62 to 1.98 V | 257 ps (ff) | 299 ps | 353 ps (ss) | at least 150 ps, at ff | extracted | drift_up |
-| energy per random search, tt | | 4.92 pJ | 5.52 pJ (costliest of sixteen) | 5.0 pJ | extracted | array |
+| energy per random search of the macro, `cam_core` and `cam_ctrl`, tt | | 4.96 pJ | 5.63 pJ (costliest of sixteen) | 5.0 pJ | extracted, `cam_ctrl` as routed kit cells | array |
+| energy per random search of `cam_core`, tt | | 4.90 pJ | 5.50 pJ (costliest of sixteen) | 5.0 pJ | extracted | array |
 | energy per random search, model | 3.70 pJ (sf) | 4.78 pJ | 6.11 pJ (ff) | | model | model |
 | match-line energy against every line precharged | 18.5 % | 18.5 % | 18.5 % | 25 % (stretch) | model | model |
-| standby current, clock stopped, 27 C | | 0.024 uA | | 0.5 uA | extracted | standby |
-| standby current, ff, 85 C | | | 1.63 uA | 2.0 uA (stretch) | extracted | standby |
+| standby current of `cam_core`, clock stopped, 27 C | | 0.023 uA | | 0.5 uA | extracted | standby |
+| standby current of `cam_core`, ff, 85 C | | | 1.64 uA | 2.0 uA (stretch) | extracted | standby |
 | delay step | 105.7 ps (ff) | 137.2 to 149.8 ps | 223.9 ps (ss) | 100 to 230 ps | schematic | model |
 | model latency against transistors | 0.19 % (sf) | 0.24 % | 0.43 % (fs) | 15 % | model and extracted | model |
 | routing violations of `cam_ctrl` | | 0 | | 0 | stock flow | flow |
-| setup and hold slack, slow Liberty | | 0.483 ns, 0.398 ns | | at least 0 | stock flow | flow |
-| setup and hold slack, fast Liberty | | 1.005 ns, 0.158 ns | | at least 0 | stock flow | flow |
+| setup and hold slack, slow Liberty | | 0.000 ns (a latch that borrows), 0.434 ns | | at least 0 | stock flow | flow |
+| setup and hold slack, fast Liberty | | 0.678 ns, 0.171 ns | | at least 0 | stock flow | flow |
 | logic bench failures, unknown outputs after reset | | 0, 0 | | 0 | model | logic |
 
 ## Calibration and strobe
@@ -144,39 +145,43 @@ The margin is measured from the half-supply crossing of the slowest single-miss 
 
 ## Energy
 
-Energy per random search at tt, the mean of sixteen random searches of the full array with every row extracted (array bench). Each block group is fed from its own supply pin.
+Energy per random search at tt, the mean of sixteen random searches of the full array with every row extracted (array bench). Each block group of `cam_core` is fed from its own supply pin, and `cam_ctrl` from its own source. `cam_ctrl` is the stock flow's routed netlist as the kit's SPICE cells of `sky130_fd_sc_hd` on transistors, with the extracted wire of each net, and its outputs drive the core's inputs. The energy of the macro is the sum of both.
 
 | Group | Supply | Energy | Share |
 |---|---|---|---|
-| cells, energizers and match lines | vdd_array | 0.545 pJ | 11.1 % |
-| energizer search lines and XOR outputs | vdd_esl | 0.609 pJ | 12.4 % |
-| NOR search lines | vdd_nsl | 1.595 pJ | 32.4 % |
-| bit and word lines | vdd_write | 0.051 pJ | 1.0 % |
-| control: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.371 pJ | 27.9 % |
-| delay line, bias and strobe driver | vdd_timing | 0.744 pJ | 15.1 % |
+| cells, energizers and match lines | vdd_array | 0.572 pJ | 11.5 % |
+| energizer search lines and XOR outputs | vdd_esl | 0.611 pJ | 12.3 % |
+| NOR search lines | vdd_nsl | 1.601 pJ | 32.3 % |
+| bit and word lines | vdd_write | 0.001 pJ | 0.0 % |
+| control: dis, pre_b, nsl_en, delay_start, active | vdd_ctrl | 1.371 pJ | 27.6 % |
+| delay line, bias and strobe driver | vdd_timing | 0.744 pJ | 15.0 % |
 | flag latches | vdd_flag | 0.005 pJ | 0.1 % |
-| total | | 4.919 pJ | |
+| `cam_core` | | 4.905 pJ | 98.9 % |
+| `cam_ctrl` | logic supply | 0.055 pJ | 1.1 % |
+| macro | | 4.960 pJ | |
 
 ![Energy per block group](energy.png)
 
-The model splits the energy of a search into a fixed periphery part, a part for each energizer search-line bit that changes, and the match lines of the energized rows. Only rows whose first three bits match the key charge their match lines, about three of the seventeen lines in a random search, replica included.
+After calibration `cam_ctrl` clocks no register in a search, so its share is the clock gate, the request latch and the AND gate that raises `req`. The user's buffer on `clk` drew 0.071 pJ a search, which the macro's figure does not count. The bar chart is drawn from the 94534a7 run and shows `cam_core`'s groups before the logic was counted and before the bit-line drivers stopped switching with the key.
 
-At tt the model puts 4.78 pJ on a random search, against 4.92 pJ from the array bench. Its match-line share, 18.5 % of the energy of all seventeen lines precharged, is the mean count of energized rows (3.14 of 17) for random data, so it does not change with the corner.
+The model splits the energy of a search into a fixed periphery part, a part for each energizer search-line bit that changes, and the match lines of the energized rows. Only rows whose first three bits match the key charge their match lines, about three of the seventeen lines in a random search, replica included. The model holds `cam_core` alone.
+
+At tt the model puts 4.78 pJ on a random search (94534a7 run), against 4.90 pJ for `cam_core` from the array bench. Its match-line share, 18.5 % of the energy of all seventeen lines precharged, is the mean count of energized rows (3.14 of 17) for random data, so it does not change with the corner.
 
 ## Standby
 
-With the clock stopped and the data held, `req` and `we` are low, the delay-line bias is off and every node is driven, so only leakage remains (standby bench, full array, rows extracted).
+With the clock stopped and the data held, `req` and `we` are low, the delay-line bias is off and every node is driven, so only leakage remains (standby bench, full array, rows extracted). The figures are `cam_core`'s. The standby bench runs `cam_ctrl` in d_cosim, so the leakage of its cells is not counted.
 
 | Supply | tt, 1.80 V, 27 C | ff, 1.98 V, 85 C |
 |---|---|---|
 | vdd_array | 0.0093 uA | 0.681 uA |
 | vdd_esl | 0.0011 uA | 0.190 uA |
 | vdd_nsl | 0.0031 uA | 0.051 uA |
-| vdd_write | 0.0029 uA | 0.042 uA |
-| vdd_ctrl | 0.0049 uA | 0.444 uA |
-| vdd_timing | 0.0022 uA | 0.154 uA |
+| vdd_write | 0.0028 uA | 0.057 uA |
+| vdd_ctrl | 0.0037 uA | 0.444 uA |
+| vdd_timing | 0.0021 uA | 0.152 uA |
 | vdd_flag | 0.0005 uA | 0.066 uA |
-| total | 0.024 uA | 1.63 uA |
+| total | 0.023 uA | 1.64 uA |
 
 Every match line stays within 0.3 mV of ground over the clock stop at both corners.
 
@@ -189,7 +194,7 @@ Every match line stays within 0.3 mV of ground over the clock stop at both corne
 | energizer | 3.0 by 5.23 um | 15.7 um2 | drawn |
 | word_row, replica_row | 70.7 by 5.23 um | 369.8 um2 each | drawn |
 | array of seventeen tiles at 4.63 um pitch | 70.7 by 79.3 um | 5607 um2 | computed from the drawn pitch |
-| `cam_ctrl`, placed and routed | core 69.0 by 68.0 um | 1424 um2 of cells | stock flow |
+| `cam_ctrl`, placed and routed | core 69.0 by 68.0 um | 1325 um2 of cells | stock flow |
 
 The periphery (drivers, control, delay line and flag latches) is not drawn yet, so the macro's full area is not known.
 

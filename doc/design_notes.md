@@ -238,3 +238,31 @@ The model bench's timing deck runs its 32 requests in one run at a 15 ps step, a
 ## Delay-line crossings out of memory
 
 The first `make crossings-delay-line` on the present delay line ran beside six lookup and mismatch simulations, and the kernel killed five of its eight runs (ngspice exit code -9). A delay-line run of the block bench holds 4.4 to 6 GB, so its runs must have the machine nearly to themselves. The three that finished are in `doc/crossings.md`.
+
+## Logic clocked in every cycle
+
+The full-array bench ran `cam_ctrl` through d_cosim, which draws no current, so the energy row counted the seven rails of `cam_core` alone. With the routed block as kit cells on a rail of its own (`flow/netlist.py` from the stock flow's `6_final.v` and SPEF), the logic drew 1.34 pJ a random search and the macro 6.29 pJ against the 5.0 pJ row. All 23 registers were clocked in every cycle, and the flow had built their tree from four `clkbuf_16`, although after calibration only the registers of the write sequence ever change. Each attempt below is one run of `signoff sim signoff/towline_cam.toml array --corner tt` (rows extracted, trtol 1), in pJ per random search.
+
+| Supply | Routed logic as it was | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| vdd_array | 0.573 | 0.572 | 0.572 |
+| vdd_esl | 0.611 | 0.611 | 0.611 |
+| vdd_nsl | 1.601 | 1.601 | 1.601 |
+| vdd_write | 0.051 | 0.051 | 0.001 |
+| vdd_ctrl | 1.371 | 1.371 | 1.371 |
+| vdd_timing | 0.744 | 0.744 | 0.744 |
+| vdd_flag | 0.005 | 0.005 | 0.005 |
+| cam_core | 4.955 | 4.954 | 4.905 |
+| cam_ctrl | 1.337 | 0.055 | 0.055 |
+| macro | 6.292 | 5.009 | 4.960 |
+| user's clock buffer, counted in neither | 0.094 | 0.071 | 0.071 |
+
+Attempt 1 put the registers behind the flow's clock gate (`OPENROAD_CLKGATE`, mapped onto `dlclkp_1`), enabled during reset release and calibration and in the two clocks of a write. With the flow's default clock tree the gate bought little: the tree still used `clkbuf_16`, balanced the gated branch against the root with chains of ten to fourteen delay buffers, added dummy loads, and its latency put a 1.29 ns hold buffer on `rflag` and left -0.24 ns of setup slack at the slow corner. The tree is now built on the gated register clock alone (three `clkbuf_4`, no latency balancing, no dummy loads), and the outputs carry no port buffers, since the buffer on `req` drew as much as the rest of the logic. The logic then draws 55 fJ a search, and the macro missed the row by 9 fJ. A deck of the routed block alone with each cell on a source of its own (not committed) put 46 fJ of a search in three cells, the AND gate that makes `req` (21 fJ), the clock gate and the request latch (13 fJ each).
+
+Attempt 2 took the write rail out of the search. Each bit-line driver inverted `key` for its `bl` stage, so the inverter switched with every key bit that changed, about 50 fJ a search. The `bl` stage is now a nor of `key` and the complement of `we_hold`, whose output stays low between writes, and an inverter drives `bl` from it. A key bit of one no longer pulls `bl` low for a moment as `we_hold` rises, which a nand of `we_hold` and a gated complement would have done. The row deck writes and reads the row at tt and ss with no wrong read, and the lookup bench at ss, which writes word 15, gives no wrong flag, a margin of 506 ps and a latency of 3.94 ns, against 513 ps and 3.93 ns before. The standby current at ff rose from 1.63 to 1.64 uA.
+
+A split of the delay line's bias, which held the starved gates of stages 8 to 15 at ground below code 8, saved only 14 fJ at code 7 on the model bench's timing deck and cost 20 to 52 fJ at codes 8 to 15, because an off stage's starved gate, with its source and drain at vdd, carries little charge. It was not taken.
+
+## Time step of the full-array bench
+
+Without the d_cosim instance the full-array deck ran at ngspice's default trtol of 7, where the decks with an XSPICE device run at 1 (ngspice reduces it and says so in the log). The delay line's slow ramps then took long steps. In a search at code 7, `tap` came 0.21 ns and `stb` 0.27 ns later than at a 20 ps step ceiling, and the core drew 32 fJ more than at trtol 1, 23 fJ of it on the timing rail. On the model bench's timing deck, the default trtol put the strobe of code 15 305 ps late against the 15 ps step, and trtol 1 put it within 30 ps. The deck now sets trtol 1. It runs 11,200 time points, against 10,400 with d_cosim, but the kit cells of the logic make each point about twice as costly, so the bench takes about 30 minutes on an idle core against 18 to 20 before. A trtol of 2 gave 4.965 pJ for the macro in 8,400 points and ran 35 minutes beside other runs, against 38 minutes for trtol 1, so trtol 1 stays.
